@@ -1,0 +1,134 @@
+module sar_logic (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       test_mode,
+    input  logic       code_sdi,
+    input  logic       code_load,
+    input  logic       comp,
+    output logic       track,
+    output logic [8:0] dp,
+    output logic [8:0] dn,
+    output logic [9:0] code,
+    output logic       done,
+    output logic       comp_out
+);
+
+    // reset synchroniser
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    // sequencer
+    logic       busy, pending, test, queued_test;
+    logic [3:0] count;
+
+    wire idle        = !busy && !pending;
+    wire normal_last = busy && !test && count == 4'd10;
+    wire test_second = busy && test && count == 4'd1;
+    wire test_last   = busy && test && count == 4'd2;
+
+    // start is taken while idle and at the edge that opens the last clock, so that
+    // conversions held back to back take 12 clocks and test frames 3
+    wire accept = start && (idle || normal_last || test_second);
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            busy        <= 1'b0;
+            pending     <= 1'b0;
+            test        <= 1'b0;
+            queued_test <= 1'b0;
+            count       <= 4'd0;
+        end else begin
+            pending <= accept;
+            if (accept)
+                queued_test <= test_mode;
+
+            if (pending) begin
+                busy  <= 1'b1;
+                test  <= queued_test;
+                count <= 4'd0;
+            end else if (normal_last || test_last) begin
+                busy <= 1'b0;
+            end else if (busy) begin
+                count <= count + 4'd1;
+            end
+        end
+
+    // successive approximation register
+    logic [8:0] sar_p, sar_n;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            track    <= 1'b0;
+            sar_p    <= 9'd0;
+            sar_n    <= 9'd0;
+            code     <= 10'd0;
+            done     <= 1'b0;
+            comp_out <= 1'b0;
+        end else begin
+            track <= pending || (normal_last && start);
+            done  <= normal_last || test_last;
+
+            if (normal_last) begin
+                code     <= {sar_p, comp};
+                comp_out <= 1'b0;
+                sar_p    <= 9'd0;
+                sar_n    <= 9'd0;
+            end else if (busy && !test) begin
+                for (int bit_index = 0; bit_index < 9; bit_index++)
+                    if (count == 4'(9 - bit_index)) begin
+                        sar_p[bit_index] <= comp;
+                        sar_n[bit_index] <= !comp;
+                    end
+            end
+
+            if (test_last)
+                comp_out <= comp;
+        end
+
+    // forced code: shift register and the copy applied in a test frame
+    logic [17:0] shift, applied;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            shift <= 18'd0;
+        else if (code_load && idle)
+            shift <= {shift[16:0], code_sdi};
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            applied <= 18'd0;
+        else if (accept && test_mode)
+            applied <= shift;
+
+    // The window covers test clocks 1 and 2. The falling-edge register delays the
+    // forced code by half a clock after the switches open, and the window removes it
+    // at the rising edge that ends the frame.
+    logic window, apply;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            window <= 1'b0;
+        else
+            window <= busy && test && count < 4'd2;
+
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n)
+            apply <= 1'b0;
+        else
+            apply <= window;
+
+    wire forced = window && apply;
+
+    assign dp = sar_p | (applied[17:9] & {9{forced}});
+    assign dn = sar_n | (applied[8:0] & {9{forced}});
+
+endmodule
