@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 BUILD := build
 COSIM := $(BUILD)/cosim
 
-.PHONY: all gmid cosim rtl-test pytest signoff test run hold-droop clean
+.PHONY: all gmid cosim rtl-test rtl-reset pytest signoff test run hold-droop clean
 
 all: cosim gmid
 
@@ -21,7 +21,26 @@ $(COSIM)/sar_tester.v: benches/sar_tester.sv
 	mkdir -p $(COSIM)
 	cp $< $@
 
-cosim: $(COSIM)/sar_logic_cosim.so $(COSIM)/sar_tester.so
+$(COSIM)/sar_port_bench.v: rtl/sar_logic.sv benches/sar_tester.sv benches/sar_port_bench.sv
+	mkdir -p $(COSIM)
+	cat $^ > $@
+
+cosim: $(COSIM)/sar_logic_cosim.so $(COSIM)/sar_tester.so $(COSIM)/sar_port_bench.so
+
+$(BUILD)/rtl/tb_sar_logic: rtl/sar_logic.sv tests/rtl/tb_sar_logic.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $^
+
+rtl-test: $(BUILD)/rtl/tb_sar_logic
+	cd $(BUILD)/rtl && vvp -n tb_sar_logic
+
+# the reset part of the logic bench, as the sign-off figure
+rtl-reset: $(BUILD)/rtl/tb_sar_logic
+	@cd $(BUILD)/rtl && vvp -n tb_sar_logic > reset.log && grep '^reset_unknowns = ' reset.log
+
+# droop of the held input over ten clocks at the leakiest corner, against a quarter LSB
+hold-droop:
+	$(PYTHON) -m sapmon.spice benches/hold_droop.sp --corner ff_hot --folder $(BUILD)/hold_droop
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -3,7 +3,7 @@ comparator decisions at half and quarter LSB, input common mode 0.5 V and 0.02 V
 .include cells/sar_bias.spice
 .include cells/sar_preamp.spice
 .include cells/sar_latch.spice
-.include cells/sar_comparator.spice
+.include $ROOT/cells/sar_comparator.spice
 
 .param period=833.333n
 .param half=416.667n

@@ -32,7 +32,8 @@ xloadp outpb outp vddl 0 sg13g2_inv_1
 xloadn outnb outn vddl 0 sg13g2_inv_1
 
 .control
-set worst = 0
+set index = 0
+echo > levels.txt
 set lowest = 1e9
 set slowest = 1e12
 set widest = 0
@@ -80,29 +81,17 @@ foreach level 0.5 0.25 0
   set gain = $&gain
   set pole = $&pole
 
-  * trapezoid over the squared output density, as sapmon.noise does it
+  * output density up to the regeneration bandwidth, integrated by sapmon.noise after the run
   noise v(prep,pren) vdiff dec 50 10 $bandwidth
   setplot previous
-  let density = onoise_spectrum
-  let f = frequency
-  let n = length(f)
-  let squares = density*density
-  let steps = f[1,n-1] - f[0,n-2]
-  let mean = 0.5*(squares[1,n-1] + squares[0,n-2])
-  let referred = -1
-  let total = sqrt(mean(steps*mean)*(n - 1))
-  let referred = 1e3*total/$gain
-  if referred le 0
-    echo "Error: no noise integral at input common mode $level V"
-    set failed = 1
-  end
+  wrdata spectrum_$index onoise_spectrum
+  echo "$index $level $gain $bandwidth" >> levels.txt
   let pole_mhz = $pole/1e6
   let tau_ps = $tau*1e12
-  echo "input common mode $level V, gain $gain, pole $&pole_mhz MHz, latch tau $&tau_ps ps, input-referred $&referred mV rms"
+  echo "input common mode $level V, gain $gain, pole $&pole_mhz MHz, latch tau $&tau_ps ps"
+  let index = $index + 1
+  set index = $&index
 
-  if referred gt $worst
-    set worst = $&referred
-  end
   if $gain lt $lowest
     set lowest = $gain
   end
@@ -115,12 +104,10 @@ foreach level 0.5 0.25 0
 end
 
 if $failed eq 0
-  echo "estimate only, preamplifier output noise from 10 Hz to the latch regeneration bandwidth over the low-frequency gain, worst of the input common modes"
   let bias_ua = -1e6*$ibias_nominal
   let power_uw = -1e6*$supply*($ibias_nominal + $ipreamp_nominal)
   let pole_mhz = $slowest/1e6
   let regeneration_ghz = $widest/1e9
-  echo "noise_mv = $worst"
   echo "gain = $lowest"
   echo "bias_ua = $&bias_ua"
   echo "power_uw = $&power_uw"

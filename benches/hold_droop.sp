@@ -2,7 +2,7 @@ hold droop of the sampled input over ten clocks
 .include cells/sar_bootstrap.spice
 .include cells/sar_dac.spice
 .include cells/sar_driver.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tclk=833.33n
 .param tidle=100u

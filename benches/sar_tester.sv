@@ -1,46 +1,34 @@
-// bench-side tester: threshold bisection, twelve frames a stimulus
+// bench-side tester: threshold bisection of one stimulus over twelve frames
 module sar_tester (
     input  logic        clk,
-    input  logic [4:0]  din,
+    input  logic [8:0]  din,
     output logic [17:0] code,
     output logic [27:0] dout
 );
     localparam int STEPS = 12;
 
-    logic reset, port_mode, three_entries, decision, done;
-    assign {reset, port_mode, three_entries, decision, done} = din;
+    logic       reset, port_mode, decision, done;
+    logic [4:0] stimulus;
+    assign {reset, port_mode, stimulus, decision, done} = din;
 
     logic        track, start, test_mode, code_sdi, code_load, finished, apply;
-    logic [4:0]  stimulus;
     logic [11:0] probe;
     logic        last_decision;
-    assign dout = {track, start, test_mode, code_sdi, code_load, finished, stimulus, count, last_decision, probe};
-
     logic [11:0] step;
     logic [3:0]  count;
     logic [1:0]  phase;
     logic [4:0]  shifted;
-    logic        waiting;
+    logic        waiting, converted;
+    assign dout = {track, start, test_mode, code_sdi, code_load, finished, stimulus, count, last_decision, probe};
 
     // stimulus 0 is the reset state, 1 to 9 switch P side C8 to C0, 10 to 18 N side
-    function automatic logic [17:0] stimulus_code(input logic [4:0] index);
-        return index == 0 ? 18'd0 : 18'd1 << (5'd18 - index);
-    endfunction
-
-    function automatic logic [4:0] next_stimulus(input logic [4:0] index);
-        if (!three_entries)
-            return index + 1'b1;
-        return index == 0 ? 5'd1 : 5'd10;
-    endfunction
-
-    wire [17:0] serial = stimulus_code(stimulus);
-    wire last_stimulus = three_entries ? stimulus == 5'd10 : stimulus == 5'd18;
+    wire [17:0] serial = stimulus == 5'd0 ? 18'd0 : 18'd1 << (5'd18 - stimulus);
 
     always_ff @(posedge clk) begin
         if (reset) begin
             track <= 1'b0; start <= 1'b0; test_mode <= 1'b0; code_sdi <= 1'b0; code_load <= 1'b0;
-            finished <= 1'b0; stimulus <= '0; probe <= 12'd2048; step <= 12'd1024; count <= '0;
-            phase <= 2'd3; shifted <= '0; waiting <= 1'b0; last_decision <= 1'b0;
+            finished <= 1'b0; probe <= 12'd2048; step <= 12'd1024; count <= '0;
+            phase <= 2'd3; shifted <= '0; waiting <= 1'b0; converted <= 1'b0; last_decision <= 1'b0;
         end else if (finished) begin
             track <= 1'b0; start <= 1'b0; test_mode <= 1'b0;
         end else if (!port_mode) begin
@@ -50,26 +38,21 @@ module sar_tester (
         end
     end
 
-    // the stimulus reaches the bottom plates half a clock after the switches open
+    // as in the logic's test frame, the stimulus reaches the bottom plates half a clock after
+    // the switches open and leaves them at the rising edge after the decision
+    wire window = !port_mode && !reset && !finished && (phase == 2'd1 || phase == 2'd2);
+
     always_ff @(negedge clk)
-        apply <= !port_mode && !reset && !finished && phase == 2'd1;
-    assign code = apply ? stimulus_code(stimulus) : 18'd0;
+        apply <= window;
+    assign code = window && apply ? serial : 18'd0;
 
     task automatic record(input logic result);
         last_decision <= result;
         probe <= result ? probe - step : probe + step;
         step  <= step >> 1;
         count <= count + 1'b1;
-        if (count == 4'(STEPS - 1)) begin
-            count <= '0;
-            probe <= 12'd2048;
-            step  <= 12'd1024;
-            if (last_stimulus)
-                finished <= 1'b1;
-            else
-                stimulus <= next_stimulus(stimulus);
-            shifted <= '0;
-        end
+        if (count == 4'(STEPS - 1))
+            finished <= 1'b1;
     endtask
 
     // clock 0 tracks, clock 1 opens, clock 2 decides, the next clock 0 records
@@ -82,9 +65,20 @@ module sar_tester (
         endcase
     endtask
 
-    // shift the code in with test mode low, then start frames and read comp_out at done
+    // one normal conversion, then the code shifted in with test mode low, then frames read at done
     task automatic port_frame();
-        if (shifted < 5'd18) begin
+        if (!converted) begin
+            if (!waiting) begin
+                start   <= 1'b1;
+                waiting <= 1'b1;
+            end else begin
+                start <= 1'b0;
+                if (done) begin
+                    waiting   <= 1'b0;
+                    converted <= 1'b1;
+                end
+            end
+        end else if (shifted < 5'd18) begin
             code_load <= 1'b1;
             code_sdi  <= serial[5'd17 - shifted];
             shifted   <= shifted + 1'b1;

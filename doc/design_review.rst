@@ -52,3 +52,23 @@ The plan of the converter was reviewed before design work began, by reading the 
      - minor
      - Diode-connected PMOS from vdd, with its gate and drain through rhigh to vss.
      - bias current printed by the comparator_noise bench at every corner
+   * - C1
+     - Top-plate parasitics attenuate the DAC steps but not the sampled input, so the array cancels only about 493 LSB and inputs beyond about +-0.96 V read 0 or 1023. No row saw it, since the DC inputs stop at 0.875 FS and the sine peaks at 0.944 V.
+     - serious
+     - Held, and worse than estimated: the first run at tt clipped at +-0.93 V. C5 and C4 (48 units a side) sample the input on their bottom plates while tracking and return to vref after the switches open, so full scale reaches about +-1.02 V.
+     - full_scale row: dc_codes converts +-0.995 V at every corner against the line through the DC sweep
+   * - C2
+     - The DNL draws only capacitor mismatch, while a latch offset divided by a preamplifier gain that changes with common mode moves the MSB threshold out of line with the later decisions and can leave a missing code at mid-scale.
+     - serious
+     - The model's DNL runs will give each seed a comparator offset against input common mode, from 0.5 V to 0 V, taken from a mismatch run of the comparator at the same corner. The DNL limit is kept.
+     - pending, waits for the model
+   * - C3
+     - No bench held the sampled input to 0.25 LSB after one clock of tracking through the 10 kohm source.
+     - serious
+     - Held, by another mechanism than the time constant: the first switch kept about 0.8 mV a side of the previous sample in its turn-on charge (0.89 LSB at tt). The switch was cut from 72 um to 9 um.
+     - settling row at every corner (benches/settling.sp)
+   * - C4
+     - A code shifted in while test_mode is low would be lost if the shift register were clocked only in test mode.
+     - serious
+     - Already handled: the shift register is enabled by code_load and idle alone.
+     - logic bench case that loads with test_mode low after normal conversions; the test_mode tester does the same on transistors; planted fault shift_needs_test_mode

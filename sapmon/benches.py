@@ -16,6 +16,7 @@ SINE_CYCLES = 31
 SINE_AMPLITUDE = 10 ** (-0.5 / 20)
 DC_POINTS = 8
 DC_SPAN = 0.875
+FULL_SCALE = 0.995
 IDLE_CLOCKS = 120
 POWER_CONVERSIONS = 8
 
@@ -51,26 +52,30 @@ def sine(corner, folder):
 
 def dc_inputs():
     values = list(np.linspace(-DC_SPAN, DC_SPAN, DC_POINTS))
-    return [0.6, -0.6] + values
+    return [0.6, -0.6] + values + [FULL_SCALE, -FULL_SCALE]
 
 
 def dc_codes(corner, folder):
-    """A conversion after reset, one after 100 us of idle, then eight DC inputs."""
-    inputs = [value * 1.0 for value in dc_inputs()]
+    """A conversion after reset, one after 100 us of idle, eight DC inputs, then both ends of the range."""
+    inputs = dc_inputs()
     times, codes, _, _ = converter.conversions(corner, folder, inputs, "sapmon dc codes",
                                                idle_clocks={1: IDLE_CLOCKS})
     if len(codes) != len(inputs):
         raise spice.SimulationError(f"{len(codes)} conversions of {len(inputs)}")
-    sweep = np.array(inputs[2:])
-    error = measure.endpoint_fit_error(sweep, codes[2:])
-    slope = (codes[-1] - codes[2]) / (sweep[-1] - sweep[0])
-    line = codes[2] + slope * (np.array(inputs[:2]) - sweep[0])
-    first = codes[:2] - line
     for value, code in zip(inputs, codes):
         print(f"input {value:+.4f} V: code {int(code)}, ideal {converter.ideal_code(value)}")
-    report("worst_fit_error_lsb", abs(measure.worst(np.concatenate([error, first]))))
-    report("after_reset_error_lsb", first[0])
-    report("after_idle_error_lsb", first[1])
+
+    sweep = np.array(inputs[2:2 + DC_POINTS])
+    swept = codes[2:2 + DC_POINTS]
+    error = measure.endpoint_fit_error(sweep, swept)
+    slope = (swept[-1] - swept[0]) / (sweep[-1] - sweep[0])
+    others = np.array(inputs[:2] + inputs[2 + DC_POINTS:])
+    line = swept[0] + slope * (others - sweep[0])
+    deviation = np.concatenate([codes[:2], codes[2 + DC_POINTS:]]) - line
+    report("worst_fit_error_lsb", abs(measure.worst(np.concatenate([error, deviation[:2]]))))
+    report("after_reset_error_lsb", deviation[0])
+    report("after_idle_error_lsb", deviation[1])
+    report("full_scale_error_lsb", abs(measure.worst(deviation[2:])))
     report("gain_codes_per_volt", slope)
 
 

@@ -12,7 +12,7 @@ from sapmon import measure, spice
 
 ROOT = spice.ROOT
 COSIM = ROOT / "build" / "cosim"
-CELLS = ["sar_bootstrap", "sar_dac", "sar_driver", "sar_preamp", "sar_latch", "sar_bias"]
+CELLS = spice.CELLS
 LEVELS = ["sar_comparator", "sapmon_core"]
 
 PERIOD = 1 / 1.2e6
@@ -33,7 +33,7 @@ STIMULI = ["reset"] + [f"{side}{bit}" for side in SIDES for bit in BITS]
 
 LOGIC_INPUTS = ["rst_n", "start", "test_mode", "code_sdi", "code_load", "comp"]
 LOGIC_OUTPUTS = ["track"] + SWITCHES + [f"code{bit}" for bit in range(9, -1, -1)] + ["done", "comp_out"]
-TESTER_INPUTS = ["tester_reset", "port_mode", "three_entries", "decision", "done"]
+TESTER_INPUTS = ["tester_reset", "port_mode"] + [f"index{bit}" for bit in range(4, -1, -1)] + ["decision", "done"]
 TESTER_OUTPUTS = (["t_track", "t_start", "t_test_mode", "t_code_sdi", "t_code_load", "finished"]
                   + [f"stimulus{bit}" for bit in range(4, -1, -1)]
                   + [f"count{bit}" for bit in range(3, -1, -1)]
@@ -73,7 +73,9 @@ def preamble(title, corner):
     levels = "".join(f".include {ROOT}/cells/{level}.spice\n" for level in LEVELS)
     return (
         f"{title}\n{corner.header}{corner.cells}{levels}.include {spice.STDCELL_SPICE}\n"
-        f".option method=gear reltol=1e-4\n\n"
+        f"* trapezoidal steps of at most a twentieth of a clock, and 1 Tohm on every node for the\n"
+        f"* operating point, in which the top plates float\n"
+        f".option reltol=1e-4 rshunt=1e12\n\n"
         f"* supplies through bench impedance and decoupling\n"
         f"vsupply vdd_ext 0 {corner.vdd}\nrsupply vdd_ext vdd 1\ncsupply vdd 0 1n\n"
         f"vreference vref_ext 0 {corner.vref}\nrreference vref_ext vref 5\ncreference vref 0 1n\n\n"
@@ -127,7 +129,7 @@ def pwl_sources(name, events, vdd):
 
 
 def control(stop, vectors, data="wave.txt", step=None):
-    step = step or PERIOD / 100
+    step = step or PERIOD / 20
     return (
         f".control\nset wr_singlescale\nset wr_vecnames\n"
         f"save {' '.join(vectors)}\n"

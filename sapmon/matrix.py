@@ -1,5 +1,7 @@
 """Transfer-matrix thresholds of the transistor core by bench-side bisection, and test mode."""
 
+import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +11,9 @@ from sapmon.converter import (CMODE, LSB, PERIOD, STEPS, STIMULI, SWITCHES, TEST
                               TESTER_OUTPUTS, WEIGHTS, WINDOW_LSB, NOMINAL_GAIN)
 
 THREE_ENTRIES = ["reset", "p8", "n8"]
+FRAME_CLOCKS = 3
+PORT_FRAME_CLOCKS = 7
+PORT_SETUP_CLOCKS = 38
 
 
 def centre_lsb(stimulus):
@@ -19,32 +24,26 @@ def centre_lsb(stimulus):
     return weight if stimulus[0] == "p" else -weight
 
 
-def probe_source(vdd):
-    """Differential input in LSB from the tester's stimulus index and probe bits."""
+def probe_source(vdd, stimulus):
+    """Differential input: the stimulus's nominal threshold plus the tester's probe, in LSB."""
     level = vdd / 2
-    index = " + ".join(f"(v(stimulus{bit}_l) > {level})*{2**bit}" for bit in range(5))
     probe = " + ".join(f"(v(probe{bit}_l) > {level})*{2**bit}" for bit in range(12))
-    centre = "0"
-    for number, stimulus in reversed(list(enumerate(STIMULI))):
-        centre = f"(abs(index - {number}) < 0.5 ? {centre_lsb(stimulus):.4f} : {centre})"
+    offset = f"({centre_lsb(stimulus):.4f} + (v(probe) - 2048) / {4096 / WINDOW_LSB})"
     return (
-        f"bindex index 0 v = {index}\n"
         f"bprobe probe 0 v = {probe}\n"
-        f"bcentre centre 0 v = {centre.replace('index', 'v(index)')}\n"
-        f"bsource_p src_p 0 v = {CMODE} + (v(centre) + (v(probe) - 2048) / {4096 / WINDOW_LSB}) * {LSB / 2}\n"
-        f"bsource_n src_n 0 v = {CMODE} - (v(centre) + (v(probe) - 2048) / {4096 / WINDOW_LSB}) * {LSB / 2}\n"
+        f"bsource_p src_p 0 v = {CMODE} + {offset} * {LSB / 2}\n"
+        f"bsource_n src_n 0 v = {CMODE} - {offset} * {LSB / 2}\n"
     )
 
 
 def tester(inputs):
+    code = [f"t_code{bit}" for bit in range(17, -1, -1)]
     return (
         f".model sar_tester d_cosim simulation=\"{converter.COSIM}/sar_tester.so\"\n"
         f"atester [clk_d {' '.join(inputs[name] for name in TESTER_INPUTS)}] "
-        f"[{converter.nodes([f't_code{bit}' for bit in range(17, -1, -1)], '_d')} "
-        f"{converter.nodes(TESTER_OUTPUTS, '_d')}] sar_tester\n"
+        f"[{converter.nodes(code, '_d')} {converter.nodes(TESTER_OUTPUTS, '_d')}] sar_tester\n"
         f"atester_out [{converter.nodes(TESTER_OUTPUTS, '_d')}] [{converter.nodes(TESTER_OUTPUTS, '_l')}] to_analog\n"
-        f"atester_code [{converter.nodes([f't_code{bit}' for bit in range(17, -1, -1)], '_d')}] "
-        f"[{converter.nodes([f't_code{bit}' for bit in range(17, -1, -1)], '_l')}] to_analog\n"
+        f"atester_code [{converter.nodes(code, '_d')}] [{converter.nodes(code, '_l')}] to_analog\n"
     )
 
 
@@ -52,73 +51,86 @@ def constant(name, level, vdd):
     return f"v{name} {name}_a 0 {level * vdd}\na{name} [{name}_a] [{name}_d] to_digital\n"
 
 
-def read_thresholds(wave, vdd, stimuli):
+def tester_inputs(stimulus, port_mode, decision, done, vdd):
+    """Constant tester inputs: reset for three clocks, mode and stimulus index."""
+    index = STIMULI.index(stimulus)
+    deck = converter.pwl_sources("tester_reset", [(0, 1), (3 * PERIOD, 0)], vdd)
+    deck += constant("port_mode", port_mode, vdd)
+    for bit in range(5):
+        deck += constant(f"index{bit}", (index >> bit) & 1, vdd)
+    names = {"tester_reset": "tester_reset_d", "port_mode": "port_mode_d", "decision": decision, "done": done}
+    names |= {f"index{bit}": f"index{bit}_d" for bit in range(5)}
+    return deck, names
+
+
+def read_threshold(wave, vdd, stimulus):
     """Decisions logged at each record of the tester, bisected again here."""
     level = vdd / 2
     time = wave["time"]
     count = sum((wave[f"v(count{bit}_l)"] > level) * 2**bit for bit in range(4))
-    index = sum((wave[f"v(stimulus{bit}_l)"] > level) * 2**bit for bit in range(5))
     finished = wave["v(finished_l)"] > level
-    state = count + 16 * index + 1024 * finished
+    state = count + 16 * finished
     changes = np.nonzero(np.diff(state) != 0)[0] + 1
     # read each decision a quarter clock after the record edge, once the bridges have settled
-    settled = []
-    for position in changes:
-        moment = time[position] + PERIOD / 4
-        settled.append(int(np.interp(moment, time, wave["v(last_decision_l)"]) > level))
-    if len(settled) != STEPS * len(stimuli):
-        raise spice.SimulationError(f"{len(settled)} decisions logged, {STEPS * len(stimuli)} expected")
-    thresholds = {}
-    for number, stimulus in enumerate(stimuli):
-        decisions = settled[number * STEPS:(number + 1) * STEPS]
-        thresholds[stimulus] = centre_lsb(stimulus) + measure.threshold_from_decisions(0.0, WINDOW_LSB, decisions)
-    return thresholds
+    decisions = [int(np.interp(time[position] + PERIOD / 4, time, wave["v(last_decision_l)"]) > level)
+                 for position in changes]
+    if len(decisions) != STEPS:
+        raise spice.SimulationError(f"{stimulus}: {len(decisions)} decisions logged, {STEPS} expected")
+    return centre_lsb(stimulus) + measure.threshold_from_decisions(0.0, WINDOW_LSB, decisions)
 
 
-def direct_thresholds(corner, folder, three=False):
+VECTORS = [f"v(count{bit}_l)" for bit in range(4)] + ["v(finished_l)", "v(last_decision_l)"]
+
+
+def direct_threshold(corner, folder, stimulus):
     """sapmon_core driven by the tester: track and the stimulus code come straight from it."""
-    stimuli = THREE_ENTRIES if three else STIMULI
-    deck = converter.preamble("sapmon matrix", corner)
-    deck += converter.pwl_sources("tester_reset", [(0, 1), (3 * PERIOD, 0)], corner.vdd)
-    deck += constant("port_mode", 0, corner.vdd) + constant("three_entries", int(three), corner.vdd)
-    deck += tester({"tester_reset": "tester_reset_d", "port_mode": "port_mode_d",
-                    "three_entries": "three_entries_d", "decision": "dout_d", "done": "low_d"})
-    deck += constant("low", 0, corner.vdd)
+    deck = converter.preamble(f"sapmon matrix, stimulus {stimulus}", corner)
+    inputs, names = tester_inputs(stimulus, 0, "dout_d", "low_d", corner.vdd)
+    deck += inputs + constant("low", 0, corner.vdd) + tester(names)
     lines = {"track": "t_track_l"}
     for bit, name in zip(range(17, -1, -1), SWITCHES):
         lines[name] = f"t_code{bit}_l"
     deck += converter.core(lines)
-    deck += probe_source(corner.vdd)
+    deck += probe_source(corner.vdd, stimulus)
     deck += f"rsource_p src_p vinp {converter.SOURCE_OHMS}\nrsource_n src_n vinn {converter.SOURCE_OHMS}\n"
-    stop = 4 * PERIOD + len(stimuli) * STEPS * 3 * PERIOD + 2 * PERIOD
-    vectors = ([f"v(count{bit}_l)" for bit in range(4)] + [f"v(stimulus{bit}_l)" for bit in range(5)]
-               + ["v(finished_l)", "v(last_decision_l)"])
-    deck += converter.control(stop, vectors)
+    stop = (5 + STEPS * FRAME_CLOCKS + 1) * PERIOD
+    deck += converter.control(stop, VECTORS)
     spice.run(deck, folder)
-    return read_thresholds(converter.read_wave(Path(folder) / "wave.txt"), corner.vdd, stimuli)
+    return read_threshold(converter.read_wave(Path(folder) / "wave.txt"), corner.vdd, stimulus)
 
 
-def port_thresholds(corner, folder):
-    """The whole converter in test mode: the tester loads each code through the serial port."""
-    stimuli = THREE_ENTRIES
-    deck = converter.preamble("sapmon test mode", corner)
-    deck += converter.pwl_sources("tester_reset", [(0, 1), (3 * PERIOD, 0)], corner.vdd)
-    deck += converter.pwl_sources("rst_n", [(2 * PERIOD, 1)], corner.vdd)
-    deck += constant("port_mode", 1, corner.vdd) + constant("three_entries", 1, corner.vdd)
-    deck += tester({"tester_reset": "tester_reset_d", "port_mode": "port_mode_d",
-                    "three_entries": "three_entries_d", "decision": "comp_out_d", "done": "done_d"})
-    deck += converter.logic({"rst_n": "rst_n_d", "start": "t_start_d", "test_mode": "t_test_mode_d",
-                             "code_sdi": "t_code_sdi_d", "code_load": "t_code_load_d", "comp": "dout_d"})
+def port_bench(inputs):
+    """Tester and sar_logic in one d_cosim library, with the logic's outputs and the tester's record."""
+    outputs = ["track"] + SWITCHES + TESTER_OUTPUTS
+    return (
+        f".model sar_port_bench d_cosim simulation=\"{converter.COSIM}/sar_port_bench.so\"\n"
+        f"abench [clk_d {' '.join(inputs)}] [{converter.nodes(outputs, '_d')}] sar_port_bench\n"
+        f"abench_out [{converter.nodes(outputs, '_d')}] [{converter.nodes(outputs, '_l')}] to_analog\n"
+    )
+
+
+def port_threshold(corner, folder, stimulus):
+    """The whole converter in test mode: a normal conversion, the code through the serial port, then frames."""
+    deck = converter.preamble(f"sapmon test mode, stimulus {stimulus}", corner)
+    inputs, names = tester_inputs(stimulus, 1, None, None, corner.vdd)
+    deck += inputs + converter.pwl_sources("rst_n", [(2 * PERIOD, 1)], corner.vdd)
+    order = ["rst_n_d", names["tester_reset"], names["port_mode"]] + [names[f"index{bit}"] for bit in range(4, -1, -1)]
+    deck += port_bench(order + ["dout_d"])
     deck += converter.core({name: f"{name}_l" for name in ["track"] + SWITCHES})
-    deck += probe_source(corner.vdd)
+    deck += probe_source(corner.vdd, stimulus)
     deck += f"rsource_p src_p vinp {converter.SOURCE_OHMS}\nrsource_n src_n vinn {converter.SOURCE_OHMS}\n"
-    frame_clocks = 7
-    stop = 4 * PERIOD + len(stimuli) * (22 + STEPS * frame_clocks) * PERIOD
-    vectors = ([f"v(count{bit}_l)" for bit in range(4)] + [f"v(stimulus{bit}_l)" for bit in range(5)]
-               + ["v(finished_l)", "v(last_decision_l)"])
-    deck += converter.control(stop, vectors)
+    stop = (PORT_SETUP_CLOCKS + STEPS * PORT_FRAME_CLOCKS) * PERIOD
+    deck += converter.control(stop, VECTORS)
     spice.run(deck, folder)
-    return read_thresholds(converter.read_wave(Path(folder) / "wave.txt"), corner.vdd, stimuli)
+    return read_threshold(converter.read_wave(Path(folder) / "wave.txt"), corner.vdd, stimulus)
+
+
+def each_stimulus(job, corner, folder, stimuli):
+    """One transient per stimulus, in its own folder; SAPMON_WORKERS runs them side by side."""
+    workers = max(1, int(os.environ.get("SAPMON_WORKERS", "1")))
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {name: pool.submit(job, corner, Path(folder) / name, name) for name in stimuli}
+    return {name: future.result() for name, future in futures.items()}
 
 
 def entries(thresholds):
@@ -128,7 +140,7 @@ def entries(thresholds):
 
 
 def matrix(corner, folder):
-    thresholds = direct_thresholds(corner, Path(folder))
+    thresholds = each_stimulus(direct_threshold, corner, folder, STIMULI)
     for name, value in thresholds.items():
         print(f"threshold_{name}_lsb = {value:.5f}")
     print(f"offset_lsb = {thresholds['reset']:.5f}")
@@ -136,8 +148,8 @@ def matrix(corner, folder):
 
 def test_mode(corner, folder):
     folder = Path(folder)
-    fixture = entries(direct_thresholds(corner, folder / "fixture", three=True))
-    frames = entries(port_thresholds(corner, folder / "port"))
+    fixture = entries(each_stimulus(direct_threshold, corner, folder / "fixture", THREE_ENTRIES))
+    frames = entries(each_stimulus(port_threshold, corner, folder / "port", THREE_ENTRIES))
     for name in THREE_ENTRIES:
         print(f"{name}: test mode {frames[name]:+.4f} LSB, fixture {fixture[name]:+.4f} LSB")
     errors = [frames[name] - fixture[name] for name in THREE_ENTRIES]

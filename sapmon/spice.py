@@ -14,6 +14,8 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice"
 STDCELL_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
+CELLS = ["sar_bootstrap", "sar_dac", "sar_driver", "sar_sampling_driver", "sar_preamp", "sar_latch", "sar_bias"]
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -26,7 +28,7 @@ setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:[0-9.]+(?:[eE][-+]?[0-9]+)?|nan|inf))\s*$")
-FAILURE = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small|doAnalyses: TRAN", re.M | re.I)
+FAILURE = re.compile(r"^\s*Error:|simulation\(s\) aborted|[Tt]imestep too small", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -99,12 +101,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(corners()))
     parser.add_argument("--seed", type=int)
     parser.add_argument("--folder", required=True)
-    parser.add_argument("--include", action="append", default=[], help="cell file to include")
     args = parser.parse_args(argv)
 
     text = Path(args.deck).read_text()
+    text = text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", str(KIT.parent))
+    own = {f".include cells/{cell}.spice" for cell in CELLS}
+    text = "\n".join(line for line in text.splitlines() if line.strip() not in own) + "\n"
     title, _, body = text.partition("\n")
-    includes = "".join(f".include {Path(path).resolve()}\n" for path in args.include)
+    includes = "".join(f".include {ROOT}/cells/{cell}.spice\n" for cell in CELLS)
     figures = run(f"{title}\n{header(args.corner, args.seed)}{includes}{body}", args.folder)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,0 +1,18 @@
+Choice of the sampling switch device
+====================================
+
+The sampling switch must hold the input to 0.25 LSB of differential droop over ten clocks at
+ff_hot, with the inputs at +-0.875 FS (make hold-droop). A thin-oxide NMOS cannot take the
+boosted gate (about vin + 1.1 V), so the switch is the kit's thick-oxide sg13_hv_nmos with its
+body at vss, and the length was taken from this bench.
+
+=============================  ==================  =====================================
+Switch                         Droop at ff_hot     Run
+=============================  ==================  =====================================
+9 um / 0.6 um, one finger      0.098 LSB           make hold-droop, schematic
+9 um / 0.45 um, one finger     0.101 LSB           same deck with the length changed
+=============================  ==================  =====================================
+
+Both meet the budget with margin, so the droop no longer sets the length. The width was cut
+from 72 um for the reason in the note on the sampling switch's memory. The 0.6 um length is
+kept.
