@@ -6,7 +6,7 @@ XMIP trackb track vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives two small gate
 XMIN trackb track vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives two small gates
 
 * sampling switch
-XMS vin gate top vss sg13_hv_nmos w=9u l=0.6u ng=1 $ 6 kohm at ss_cold, 14 time constants in a clock with the source; small so that the last sample barely moves its turn-on charge, l 0.6 um leaks a fifth of what 0.45 um does
+XMS vin gate top vss sg13_hv_nmos w=4.5u l=0.6u ng=1 $ 7 kohm at ss_cold and 1.0 V, 13 time constants in a clock with the source; narrow because its turn-off charge follows the input through the body effect
 CWG gate vss 5f $ gate wire estimate
 
 * boost capacitor and its charging path

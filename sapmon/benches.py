@@ -77,6 +77,7 @@ def dc_codes(corner, folder):
     report("after_idle_error_lsb", deviation[1])
     report("full_scale_error_lsb", abs(measure.worst(deviation[2:])))
     report("gain_codes_per_volt", slope)
+    np.savetxt(Path(folder) / "codes.txt", np.column_stack([inputs, codes]), fmt=["%.4f", "%d"])
 
 
 def power(corner, folder):
@@ -91,7 +92,8 @@ def power(corner, folder):
     positive = f"vsource_p src_p 0 sin({CMODE} 0.4 {frequency:.6e} 0 0 0)"
     negative = f"vsource_n src_n 0 sin({CMODE} -0.4 {frequency:.6e} 0 0 0)"
     _, codes, _, figures = converter.run_logic(corner, folder, "sapmon power", positive, negative,
-                                               [(start, 1)], stop, extra=measured)
+                                               [(start, 1)], stop, extra=measured,
+                                               vectors=("i(vsupply)", "i(vreference)"))
     if "supply_avg" not in figures or "reference_avg" not in figures:
         raise spice.SimulationError("power measures missing from the run")
     supply = -figures["supply_avg"] * corner.vdd * 1e6

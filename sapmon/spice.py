@@ -27,7 +27,7 @@ osdi {osdi}/r3_cmc.osdi
 setcs sourcepath = ( $sourcepath '{root}' )
 """
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:[0-9.]+(?:[eE][-+]?[0-9]+)?|nan|inf))\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:[0-9.]+(?:[eE][-+]?[0-9]+)?|nan|inf))(?:\s+.*)?$")
 FAILURE = re.compile(r"^\s*Error:|simulation\(s\) aborted|[Tt]imestep too small", re.M)
 
 

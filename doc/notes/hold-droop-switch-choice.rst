@@ -11,8 +11,9 @@ Switch                         Droop at ff_hot     Run
 =============================  ==================  =====================================
 9 um / 0.6 um, one finger      0.098 LSB           make hold-droop, schematic
 9 um / 0.45 um, one finger     0.101 LSB           same deck with the length changed
+4.5 um / 0.6 um, one finger    0.094 LSB           make hold-droop, schematic
 =============================  ==================  =====================================
 
-Both meet the budget with margin, so the droop no longer sets the length. The width was cut
-from 72 um for the reason in the note on the sampling switch's memory. The 0.6 um length is
-kept.
+All three meet the budget with margin, so the droop no longer sets the length, and the
+0.6 um length was kept. The width was cut from 72 um for the reasons in the notes on the
+switch's memory and on the sine's third harmonic.

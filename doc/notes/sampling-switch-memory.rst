@@ -23,9 +23,11 @@ removed it.
 Fix
 ---
 
-The switch was cut to 9 um (one finger). Its on-resistance is about 6 kohm at ss_cold, which
-still settles 14 time constants in a clock through the 10 kohm source. With the bench's
-reference as described below (runs of benches/settling.sp outside sign-off, schematic):
+The switch was cut to 9 um (one finger), and later to 4.5 um for the distortion described in
+the note on the sine's third harmonic. At 4.5 um its on-resistance is 7 kohm at ss_cold with
+1.0 V input, which still settles 13 time constants in a clock through the 10 kohm source. With
+the bench's reference as described below (runs of benches/settling.sp outside sign-off,
+schematic):
 
 ==========  ==========  ==========  ==========
 Switch      tt          ss_cold     ff_hot
@@ -33,6 +35,7 @@ Switch      tt          ss_cold     ff_hot
 18 um       0.17 LSB    0.11 LSB    0.36 LSB
 12 um       not run     0.07 LSB    0.22 LSB
 9 um        0.07 LSB    0.05 LSB    0.17 LSB
+4.5 um      0.025 LSB   0.019 LSB   0.064 LSB
 ==========  ==========  ==========  ==========
 
 At ff_hot the boost droops about 5 mV a clock while tracking, so a reference taken at the end of

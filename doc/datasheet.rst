@@ -1,0 +1,87 @@
+sapmon datasheet
+================
+
+sapmon is a 10-bit, 100 kS/s differential SAR ADC for IHP SG13G2. It samples the input on the
+top plates of a binary-weighted cap_cmim array through bootstrapped thick-oxide switches,
+switches the bottom plates monotonically from the reference to ground, and decides with a
+PMOS-input preamplifier and a StrongARM latch. A test mode applies a code loaded through a
+serial port for one decision, so that a tester can bisect the threshold shift of each capacitor.
+
+Every figure below names its source. Schematic figures are transistor-level ngspice runs of the
+kit's models with estimated wire loads. No part is drawn or extracted yet, and the real-number
+model is not built, so no figure is labelled model or extracted.
+
+Operating conditions
+--------------------
+
+=====================  ===============================================
+Supply (vdd)           1.08 to 1.32 V
+Reference (vref)       1.0 V
+Temperature            0 to 85 C
+Clock                  1.2 MHz, twelve clocks a conversion
+Input                  +-1.0 V differential, 0.5 V common mode
+Source resistance      10 kohm a side
+=====================  ===============================================
+
+Ports
+-----
+
+==============  =========  ==========================================================================
+Pin             Direction  Function
+==============  =========  ==========================================================================
+vinp, vinn      analog in  input
+vref            analog in  reference, supply of the bottom-plate drivers
+vdd, vss        supply
+clk             in         conversion clock
+rst_n           in         asynchronous reset, active low, released synchronously inside
+start           in         a conversion, or a test frame when test_mode is high, begins at the next rising edge
+test_mode       in         selects the three-clock test frame
+code_sdi        in         serial data of the forced code
+code_load       in         while high and the converter is idle, each rising edge shifts code_sdi in
+code[9:0]       out        conversion result, valid while done is high and held until the next
+done            out        one-clock strobe at the end of a conversion or test frame
+comp_out        out        comparator decision of the last test frame, 0 in normal mode
+==============  =========  ==========================================================================
+
+Normal operation
+----------------
+
+A conversion begins at the rising edge after start is sampled high while the converter is
+idle. The switches track for one clock (clock 0) and open at the next rising edge. The latch
+decides in the low half of each clock, and from clock 2 on each rising edge registers one
+decision and switches one capacitor of the higher side down. The code is registered at the end
+of clock 11, and done is high for one clock. Start held high runs conversions back to back,
+twelve clocks apart, and the switches then also track during clock 11. While idle and in reset
+the switches are open.
+
+The transfer is offset binary. Because the top-plate parasitics attenuate the array, the gain
+is about GAIN codes per volt at tt (dc_codes bench, schematic), so full scale lies slightly
+beyond +-1.0 V and the codes at +-1.0 V lie about ten codes inside the ends of the range.
+
+Test mode
+---------
+
+The forced code has 18 bits, P side C8 to C0 followed by N side C8 to C0, shifted in most
+significant bit first while code_load is high and the converter is idle. test_mode may be low or
+high while the code is loaded. start with test_mode high then runs a three-clock frame: the
+switches track in clock 0 and open at the rising edge of clock 1, the forced code reaches the
+bottom plates at the falling edge of clock 1, the latch decides in the low half of clock 2, and
+comp_out and done follow at the rising edge of clock 3. The code is copied at start, and
+code_load, test_mode and start are ignored until done.
+
+A tester bisects the input over twelve frames for each of 19 stimuli (the reset state, then
+each capacitor alone) with a window of 64 LSB. The threshold of the reset state is the offset,
+and the shift of each other stimulus from it is that capacitor's weight.
+
+Performance
+-----------
+
+PERFORMANCE_TABLE
+
+Design notes
+------------
+
+There is no feedback amplifier in the converter, so no stability margin applies. The bias is a
+diode-connected PMOS with an rhigh resistor to vss, which has a single operating point and no
+start-up circuit. The notes in doc/notes record each design failure met so far, with its cause
+and fix.

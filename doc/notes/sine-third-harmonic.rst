@@ -1,0 +1,25 @@
+Third harmonic from the switch's turn-off charge
+================================================
+
+Symptom
+-------
+
+The sine bench (64 conversions, near-Nyquist, tt, schematic) read 52.8 dB with the first
+72 um switch, and 56.3 dB with 9 um, just above the 56 dB of the conversion_typical row. A
+third-order fit removed most of the residual, which fell from 0.51 LSB rms to 0.31 LSB rms.
+
+Cause
+-----
+
+Two runs of the same bench with the 9 um switch separated the mechanisms. A slow sine (5 cycles
+in 64 conversions) read 57.0 dB, so the error barely depends on frequency. The near-Nyquist sine
+from a 10 ohm source read 60.5 dB, so it depends on the source. The switch's channel charge at
+turn-off follows the input through the body effect (the body is at vss), and behind 10 kohm
+most of it lands on the top plate. The differential array cancels the even part and leaves a
+third harmonic that scales with the switch width.
+
+Fix
+---
+
+The switch was cut to 4.5 um, and the same bench then read 58.4 dB at tt. The settling, hold
+droop and on-resistance figures of the narrower switch are in the other notes on the switch.
