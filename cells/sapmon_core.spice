@@ -11,7 +11,7 @@ xdac topp topn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 b
 * bottom-plate drivers
 * C5 and C4 sample the input on their bottom plates, so the held input is scaled by the
 * same top-plate share as the DAC steps and full scale reaches past 1.0 V
-xdrive_p8 dp8 bp8 vref vdd vss sar_driver wn=1.2u wp=2.4u
+xdrive_p8 dp8 bp8 vref vdd vss sar_driver wn=1.2u wp=2.4u $ widths halve with the weight, down to the minimum from C5
 xdrive_p7 dp7 bp7 vref vdd vss sar_driver wn=0.6u wp=1.2u
 xdrive_p6 dp6 bp6 vref vdd vss sar_driver wn=0.3u wp=0.6u
 xdrive_p5 dp5 bp5 vinp track vref vdd vss sar_sampling_driver wn=0.15u wp=0.3u
