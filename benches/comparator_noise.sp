@@ -41,9 +41,10 @@ set failed = 0
 foreach level 0.5 0.25 0
   alter vcm dc = $level
 
-  * regeneration time constant from the growth of the latch's differential between 20 and 200 mV
+  * regeneration time constant from the growth of the latch's differential between 20 and 200 mV,
+  * either way, since a systematic offset can outweigh the 0.49 mV input at 0 V common mode
   tran 2p 25n
-  let regeneration = v(xlatch.op) - v(xlatch.on)
+  let regeneration = abs(v(xlatch.op) - v(xlatch.on))
   let tlow = -1
   let thigh = -1
   meas tran tlow when regeneration=0.02 cross=1 > /dev/null

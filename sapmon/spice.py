@@ -29,6 +29,7 @@ setcs sourcepath = ( $sourcepath '{root}' )
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:[0-9.]+(?:[eE][-+]?[0-9]+)?|nan|inf))(?:\s+.*)?$")
 FAILURE = re.compile(r"^\s*Error:|simulation\(s\) aborted|[Tt]imestep too small", re.M)
+TIMESTEP = re.compile(r"[Tt]imestep too small")
 
 
 class SimulationError(RuntimeError):
@@ -81,6 +82,13 @@ def run(deck_text, folder, timeout=3600):
     )
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
+
+    # Trapezoidal steps are a third faster, but on some mismatch draws they stop at a clock
+    # edge with a time step too small; such a run is repeated with gear integration.
+    if TIMESTEP.search(log) and "method=gear" not in deck_text:
+        (folder / "run_trapezoidal.log").write_text(log)
+        print(f"{folder.name}: trapezoidal integration stopped on a small time step, rerun with gear")
+        return run(deck_text.replace(".option ", ".option method=gear ", 1), folder, timeout)
     if result.returncode != 0 or FAILURE.search(log):
         raise SimulationError(f"ngspice failed in {folder}, see run.log")
     return parse_figures(log)
