@@ -69,7 +69,7 @@ foreach level 0.5 0.25 0
   end
 
   * low-frequency gain and output pole, latch in reset as load
-  ac dec 50 1k 1g
+  ac dec 50 1k 100g
   let response = mag(v(prep) - v(pren))
   let gain = response[0]
   let corner3db = gain/sqrt(2)

@@ -55,7 +55,7 @@ twelve clocks apart, and the switches then also track during clock 11. While idl
 the switches are open.
 
 The transfer is offset binary. Because the top-plate parasitics attenuate the array, the gain
-is about GAIN codes per volt at tt (dc_codes bench, schematic), so full scale lies slightly
+is about 491 codes per volt at tt (dc_codes bench, schematic), so full scale lies slightly
 beyond +-1.0 V and the codes at +-1.0 V lie about ten codes inside the ends of the range.
 
 Test mode
@@ -76,7 +76,39 @@ and the shift of each other stimulus from it is that capacitor's weight.
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Figures from the sign-off run in CI on 2026-12-25 unless the last column names another run.
+The whole-converter transients carry no device noise, since ngspice's devices are silent in a
+transient.
+
+======================================  =========  =========  =========  ==============  ==========================
+Figure                                  tt         ss_cold    ff_hot     Limit           Source
+======================================  =========  =========  =========  ==============  ==========================
+SNDR, near-Nyquist sine, -0.5 dBFS      58.4 dB                          at least 56 dB  schematic, sine bench
+DC fit error, 8 inputs                  0.71 LSB   0.57 LSB   1.14 LSB   at most 1.5     schematic, dc_codes
+Codes at +-0.995 V off the line         0.10 LSB   0.49 LSB   0.59 LSB   at most 1.5     schematic, dc_codes
+Gain                                    491        487        497                        codes per volt, dc_codes
+First conversion after reset            -0.01 LSB  0.04 LSB   0.56 LSB                   off the line, dc_codes
+Settling after an opposite sample       0.025 LSB  0.019 LSB  0.064 LSB  at most 0.25    schematic, settling
+Comparator noise, input-referred        0.21 mV    0.19 mV    0.27 mV    at most 0.5 mV  schematic estimate
+Preamplifier gain, worst common mode    4.33       4.25       3.77                       schematic, comparator_noise
+Bias current                            0.49 uA    0.30 uA    0.91 uA                    schematic, comparator_noise
+Offset, nominal                         0.16 LSB   0.13 LSB   0.26 LSB                   schematic, matrix
+C8 threshold shift                      266.4 LSB  269.2 LSB  262.9 LSB                  schematic, matrix
+Hold droop over ten clocks                                    0.094 LSB  budget 0.25     schematic, make hold-droop
+Test mode against the direct entries    0.00 LSB                         at most 0.5     schematic DAC, test_mode
+Supply power                            3.46 uW                                          schematic, power
+Reference power                         0.23 uW                                          schematic, power
+======================================  =========  =========  =========  ==============  ==========================
+
+The power row of the specification (under 8 uW) counts the transistors' supply and reference
+power and the logic's power from OpenSTA with the bench's activity. The logic power is not
+computed yet, so the row is open with 3.69 uW of transistor power. The supply figure includes
+the standard-cell buffers that drive the analog blocks and the clock. The offset with mismatch
+read -2.04 LSB and +0.40 LSB in the two seeds at tt (stretch goal +-4 LSB).
+
+.. image:: figures/sine.png
+
+.. image:: figures/dc_transfer.png
 
 Design notes
 ------------

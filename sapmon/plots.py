@@ -31,8 +31,8 @@ def sine_plot(codes_file, out, label):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     top.plot(fitted[order], codes[order], ".", markersize=4)
     top.set_ylabel("code")
-    top.set_title(f"near-Nyquist sine, {len(codes)} conversions: SNDR {fit['sndr_db']:.1f} dB ({label})", fontsize=9)
-    bottom.plot(fitted[order], (codes - fitted)[order], ".-", markersize=4, linewidth=0.5)
+    top.set_title(f"near-Nyquist sine, {len(codes)} conversions, SNDR {fit['sndr_db']:.1f} dB\n{label}", fontsize=9)
+    bottom.plot(fitted[order], (codes - fitted)[order], ".", markersize=5)
     bottom.set_xlabel("fitted sine (code)")
     bottom.set_ylabel("error (LSB)")
     for axis in (top, bottom):
@@ -51,9 +51,10 @@ def dc_plot(codes_file, out, label):
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     top.plot(inputs, codes, "o", markersize=4)
-    top.plot([-1, 1], [0, 1023], ":", linewidth=0.8)
+    top.plot([-1, 1], [0, 1023], ":", linewidth=0.8, label="ideal")
+    top.legend(fontsize=8)
     top.set_ylabel("code")
-    top.set_title(f"DC transfer ({label})", fontsize=9)
+    top.set_title(f"DC transfer\n{label}", fontsize=9)
     bottom.plot(inputs[sweep], error, "o-", markersize=4)
     bottom.set_xlabel("differential input (V)")
     bottom.set_ylabel("error from end-point line (LSB)")

@@ -21,8 +21,9 @@ Fix
 
 The bottom plates of C5 and C4 (48 units a side) sample the input while tracking and return
 to vref once the top-plate switch has opened (cell sar_sampling_driver). Their step scales the
-held input by the same kind of share as the DAC steps, so the range reaches about +-1.02 V at tt
-and the gain becomes about 502 codes per volt.
+held input by the same kind of share as the DAC steps, so the gain fell to about 502 codes per
+volt at tt with the 72 um switch of the time, and to 491 codes per volt with the final 4.5 um
+switch, which puts full scale near +-1.04 V.
 
 After the fix, a run of seven DC conversions at tt (sapmon.converter, schematic) read +0.97 V
 as 996 and +1.0 V as 1011, -0.97 V as 27 and -1.0 V as 12. The dc_codes bench now also converts

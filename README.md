@@ -30,23 +30,25 @@ reaches the analog blocks through sg13g2 standard cells.
 
 ## Results
 
-Figures from the sign-off configuration signoff/sapmon.toml. Every analog figure here is from
-the schematic with estimated wire loads; nothing is drawn or extracted yet, and the model is
-not built.
+Figures from `signoff run signoff/sapmon.toml` in CI on 2026-12-25. Every analog figure is
+from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the model
+is not built, so no figure comes from a layout or from the model.
 
-| Row | Figure | Limit | Corners | Source | Run |
-|---|---|---|---|---|---|
-| conversion_typical | RESULT_SINE | at least 56 dB | tt | schematic | RUN |
-| conversion_corners | RESULT_DC | at most 1.5 LSB | tt, ss_cold, ff_hot | schematic | RUN |
-| full_scale (own) | RESULT_FULL | at most 1.5 LSB | tt, ss_cold, ff_hot | schematic | RUN |
-| settling (own) | RESULT_SETTLING | at most 0.25 LSB | tt, ss_cold, ff_hot | schematic | RUN |
-| comparator_noise | RESULT_NOISE | at most 0.5 mV | tt, ss_cold, ff_hot | schematic, estimate | RUN |
-| test_mode | RESULT_TEST | at most 0.5 LSB | tt | schematic DAC | RUN |
-| power | RESULT_POWER | under 8 uW | tt | schematic, without logic power | RUN |
-| logic_reset | RESULT_RESET | 0 | once | Icarus | RUN |
+| Row | Worst figure | Limit | Corners | Source |
+|---|---|---|---|---|
+| conversion_typical | 58.4 dB SNDR | at least 56 dB | tt | schematic |
+| conversion_corners | 1.14 LSB (ff_hot) | at most 1.5 LSB | tt, ss_cold, ff_hot | schematic |
+| full_scale (own) | 0.59 LSB (ff_hot) | at most 1.5 LSB | tt, ss_cold, ff_hot | schematic |
+| settling (own) | 0.064 LSB (ff_hot) | at most 0.25 LSB | tt, ss_cold, ff_hot | schematic |
+| comparator_noise | 0.27 mV rms (ff_hot) | at most 0.5 mV | tt, ss_cold, ff_hot | schematic, estimate |
+| test_mode | 0.00 LSB | at most 0.5 LSB | tt | schematic DAC, not extracted |
+| logic_reset | 0 unknown outputs | 0 | once | Icarus |
+| power | 3.69 uW of transistors, no logic power yet | under 8 uW | tt | schematic, not met |
 
-Every row that is not met, and every part of the specification that is not built yet, stands in
-signoff/pending with its reason; CI prints that list.
+The transfer-matrix, DC-against-model, DNL and SNDR rows wait for the model, the power row for
+the logic power from OpenSTA, and the flow rows for the flow script. These and every other part
+of the specification that is not built yet stand in signoff/pending with their reasons, and CI
+prints that list. The datasheet (doc/datasheet.rst) has the figures at each corner.
 
 ## Getting started
 
@@ -94,4 +96,18 @@ fresh clone.
 
 ## Run time
 
-RUNTIME_TABLE
+A whole-converter transient costs about 0.9 s of one core for each simulated clock with the
+logic in d_cosim (sine bench at tt, 787 clocks in 682 s, under the load of a full sign-off
+run). Times below are from the same CI run, one ngspice thread a run, with up to eight runs
+side by side.
+
+| Run | Simulated clocks | Wall time |
+|---|---|---|
+| sine, tt | 787 | 682 s |
+| matrix, one corner or sample (19 transients) | 798 | 804 to 874 s, 1082 s at ss_cold with three runs repeated with gear |
+| test_mode, tt (three direct and three port transients) | 492 | 422 s |
+| dc_codes, one corner | 283 | 205 to 213 s |
+| power, tt | 112 | 100 s |
+| settling, one corner (no logic) | 48 | 16 s |
+| `signoff run`, spec group | | 1083 s |
+| .ci/run, fresh clone | | CI_WALL |
