@@ -4,9 +4,9 @@ Trapezoidal integration stops on a mismatch draw
 Symptom
 -------
 
-In the first sign-off run, the matrix bench at tt with mismatch (second sample) stopped at
-stimulus p5 with "timestep too small" at the rising clock edge at 21.04 us. The other 94
-transients of the matrix bench ran.
+In the first sign-off run, two transients of the matrix bench stopped with "timestep too small"
+at a rising clock edge: stimulus p5 of the second mismatch sample at tt (at 21.04 us) and
+stimulus p7 at ss_cold. The other transients of the bench ran.
 
 Cause
 -----
@@ -21,4 +21,5 @@ Fix
 
 sapmon.spice repeats a run that stops on a small time step once with gear integration, keeps
 the first log as run_trapezoidal.log, and prints a line naming the run. Any other failure, and a
-failure of the gear run, still fails the bench.
+failure of the gear run, still fails the bench. In the second sign-off run five of the 95 matrix
+transients were repeated in this way (p7, n6 and n0 at ss_cold, p5 and n1 of the second sample).
