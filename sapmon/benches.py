@@ -1,7 +1,6 @@
 """Command benches of the whole transistor converter, one corner a run."""
 
 import argparse
-import math
 import sys
 import time
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from sapmon import converter, measure, spice
-from sapmon.converter import CLOCKS, CMODE, LSB, PERIOD
+from sapmon.converter import CLOCKS, CMODE, PERIOD
 
 SINE_CONVERSIONS = 64
 SINE_CYCLES = 31
@@ -21,7 +20,7 @@ IDLE_CLOCKS = 120
 POWER_CONVERSIONS = 8
 
 
-def report(name, value, unit=""):
+def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
@@ -33,7 +32,6 @@ def sine(corner, folder):
     stop = first + (SINE_CONVERSIONS + 1) * CLOCKS * PERIOD + 3 * PERIOD
     positive = f"vsource_p src_p 0 sin({CMODE} {amplitude} {frequency:.6e} 0 0 0)"
     negative = f"vsource_n src_n 0 sin({CMODE} {-amplitude} {frequency:.6e} 0 0 0)"
-    started = time.process_time()
     wall = time.time()
     times, codes, _, _ = converter.run_logic(corner, folder, "sapmon sine", positive, negative,
                                              [(first, 1)], stop)
@@ -82,7 +80,6 @@ def dc_codes(corner, folder):
 
 def power(corner, folder):
     """Supply and reference power of the transistors over back-to-back conversions."""
-    inputs = list(np.linspace(-0.8, 0.8, POWER_CONVERSIONS))
     start = 4 * PERIOD
     stop = start + (POWER_CONVERSIONS + 1) * CLOCKS * PERIOD
     begin = start + 2 * CLOCKS * PERIOD

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sapmon import measure, spice
+from sapmon import spice
 
 ROOT = spice.ROOT
 COSIM = ROOT / "build" / "cosim"
