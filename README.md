@@ -2,7 +2,7 @@
 
 sapmon is a 10-bit, 100 kS/s differential successive-approximation ADC for IHP SG13G2, the
 telemetry converter of an optical-link transceiver. It digitizes laser bias, photodiode monitor
-and temperature voltages, draws under 8 uW, and has a test mode in which a production tester
+and temperature voltages within a budget of 8 uW, and has a test mode in which a production tester
 measures the capacitor weights of each die. Offsets are untrimmed.
 
 The input (+-1.0 V differential at 0.5 V common mode, 10 kohm a side) is sampled on the top
