@@ -98,8 +98,9 @@ fresh clone.
 
 A whole-converter transient costs about 0.9 s of one core for each simulated clock with the
 logic in d_cosim (sine bench at tt, 787 clocks in 682 s, under the load of a full sign-off
-run). Times below are from the same CI run, one ngspice thread a run, with up to eight runs
-side by side.
+run). The bench times below are from one CI run on 2026-12-25 and the totals from the CI run
+that followed it, both .ci/run in a fresh clone, with one ngspice thread a run and up to eight
+runs side by side.
 
 | Run | Simulated clocks | Wall time |
 |---|---|---|
@@ -109,5 +110,5 @@ side by side.
 | dc_codes, one corner | 283 | 205 to 213 s |
 | power, tt | 112 | 100 s |
 | settling, one corner (no logic) | 48 | 16 s |
-| `signoff run`, spec group | | 1083 s |
-| .ci/run, fresh clone | | CI_WALL |
+| `signoff run`, spec group | | 1068 s |
+| .ci/run, fresh clone, empty HOME | | 1119 s (18.7 min) |
