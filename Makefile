@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 BUILD := build
 COSIM := $(BUILD)/cosim
 
-.PHONY: all gmid cosim rtl-test rtl-reset pytest signoff test run hold-droop clean
+.PHONY: all gmid cosim rtl-test rtl-reset pytest signoff test run hold-droop switch-ron clean
 
 all: cosim gmid
 
@@ -41,6 +41,10 @@ rtl-reset: $(BUILD)/rtl/tb_sar_logic
 # droop of the held input over ten clocks at the leakiest corner, against a quarter LSB
 hold-droop:
 	$(PYTHON) -m sapmon.spice benches/hold_droop.sp --corner ff_hot --folder $(BUILD)/hold_droop
+
+# on-resistance of the sampling switch at 0, 0.5 and 1.0 V input at the slowest corner
+switch-ron:
+	$(PYTHON) -m sapmon.spice benches/switch_ron.sp --corner ss_cold --folder $(BUILD)/switch_ron
 
 pytest:
 	$(PYTHON) -m pytest -q tests

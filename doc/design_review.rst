@@ -55,7 +55,7 @@ The plan of the converter was reviewed before design work began, by reading the 
    * - C1
      - Top-plate parasitics attenuate the DAC steps but not the sampled input, so the array cancels only about 493 LSB and inputs beyond about +-0.96 V read 0 or 1023. No row saw it, since the DC inputs stop at 0.875 FS and the sine peaks at 0.944 V.
      - serious
-     - Held, and worse than estimated: the first run at tt clipped at +-0.93 V. C5 and C4 (48 units a side) sample the input on their bottom plates while tracking and return to vref after the switches open, so full scale reaches about +-1.04 V at tt.
+     - Held, and worse than estimated: the first dc_codes run at tt (schematic) clipped at +-0.93 V. C5 and C4 (48 units a side) sample the input on their bottom plates while tracking and return to vref after the switches open, so full scale reaches about +-1.04 V at tt.
      - full_scale row: dc_codes converts +-0.995 V at every corner against the line through the DC sweep
    * - C2
      - The DNL draws only capacitor mismatch, while a latch offset divided by a preamplifier gain that changes with common mode moves the MSB threshold out of line with the later decisions and can leave a missing code at mid-scale.
@@ -65,7 +65,7 @@ The plan of the converter was reviewed before design work began, by reading the 
    * - C3
      - No bench held the sampled input to 0.25 LSB after one clock of tracking through the 10 kohm source.
      - serious
-     - Held, by another mechanism than the time constant: the first switch kept about 0.8 mV a side of the previous sample in its turn-on charge (0.89 LSB at tt). The switch was cut from 72 um to 4.5 um, and the worst corner now reads 0.064 LSB (ff_hot).
+     - Held, by another mechanism than the time constant: the first switch kept about 0.8 mV a side of the previous sample in its turn-on charge (0.89 LSB at tt, settling bench, schematic). The switch was cut from 72 um to 4.5 um, and the worst corner reads 0.064 LSB (ff_hot) in the sign-off run of 2026-12-25 (schematic).
      - settling row at every corner (benches/settling.sp)
    * - C4
      - A code shifted in while test_mode is low would be lost if the shift register were clocked only in test mode.

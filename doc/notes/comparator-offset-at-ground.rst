@@ -10,7 +10,7 @@ mode at ff_hot, where the latch resolved the bench's +0.49 mV input as negative.
 Cause
 -----
 
-A sweep of the same deck at ff_hot resolved +0.49 mV correctly at 0.1, 0.25 and 0.5 V common
+A sweep of the same deck at ff_hot (schematic, outside sign-off) resolved +0.49 mV correctly at 0.1, 0.25 and 0.5 V common
 mode, and at 0 V only from +1 mV up, so the comparator has a systematic offset of 0.5 to 1 mV
 (0.25 to 0.5 LSB) when its inputs reach ground. The late decisions of a conversion are taken
 near that common mode.

@@ -11,7 +11,8 @@ third-order fit removed most of the residual, which fell from 0.51 LSB rms to 0.
 Cause
 -----
 
-Two runs of the same bench with the 9 um switch separated the mechanisms. A slow sine (5 cycles
+Two runs of the same bench with the 9 um switch (schematic, outside sign-off, with the sine
+bench's cycle count or source resistance changed) separated the mechanisms. A slow sine (5 cycles
 in 64 conversions) read 57.0 dB, so the error barely depends on frequency. The near-Nyquist sine
 from a 10 ohm source read 60.5 dB, so it depends on the source. The switch's channel charge at
 turn-off follows the input through the body effect (the body is at vss), and behind 10 kohm
@@ -21,7 +22,8 @@ third harmonic that scales with the switch width.
 Fix
 ---
 
-The switch was cut to 4.5 um, and the same bench then read 58.4 dB at tt. The settling, hold
+The switch was cut to 4.5 um, and the same bench then read 58.4 dB at tt, as it does in the
+sign-off run of 2026-12-25 (schematic). The settling, hold
 droop and on-resistance figures of the narrower switch are in the other notes on the switch.
 
 This departs from the plan's target of at most 1 kohm on-resistance at ss_cold. The requirement

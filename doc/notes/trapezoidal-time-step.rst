@@ -12,7 +12,8 @@ Cause
 -----
 
 The whole-converter decks use trapezoidal integration with steps of at most a twentieth of a
-clock, which ran a third faster than gear at the same codes (one conversion at tt, 20 clocks).
+clock, which ran a third faster than gear at the same codes (one conversion at tt, 20 clocks,
+schematic).
 On this draw a clock edge could not be resolved with trapezoidal steps. The same deck with gear
 integration ran to the end.
 

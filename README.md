@@ -92,6 +92,7 @@ fresh clone.
 | cosim | Verilator libraries of the logic and the bench tester for d_cosim |
 | gmid | gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos at tt, ss_cold and ff_hot, in build/gmid |
 | hold-droop | droop of the held input over ten clocks at ff_hot (recorded in doc/notes) |
+| switch-ron | on-resistance of the sampling switch at ss_cold (recorded in doc/notes) |
 | rtl-test | the self-checking logic testbench in Icarus |
 
 ## Run time
