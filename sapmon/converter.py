@@ -99,12 +99,17 @@ def core(inputs):
     return "\n".join(lines) + "\n"
 
 
+def source_resistors():
+    return f"rsource_p src_p vinp {SOURCE_OHMS}\nrsource_n src_n vinn {SOURCE_OHMS}\n"
+
+
 def input_network(positive, negative):
-    return (
-        "* input through the source resistance\n"
-        f"{positive}\n{negative}\n"
-        f"rsource_p src_p vinp {SOURCE_OHMS}\nrsource_n src_n vinn {SOURCE_OHMS}\n"
-    )
+    return "* input through the source resistance\n" + f"{positive}\n{negative}\n" + source_resistors()
+
+
+def constant(name, level, vdd):
+    """A bench source held at a logic level, with its digital node."""
+    return f"v{name} {name}_a 0 {level * vdd}\na{name} [{name}_a] [{name}_d] to_digital\n"
 
 
 def logic(inputs):
@@ -208,7 +213,7 @@ def run_logic(corner, folder, title, positive, negative, start_events, stop, ext
     deck = preamble(title, corner)
     deck += pwl_sources("rst_n", [(2 * PERIOD, 1)], corner.vdd)
     deck += pwl_sources("start", start_events, corner.vdd)
-    deck += "vlow low_a 0 0\nalow [low_a] [low_d] to_digital\n"
+    deck += constant("low", 0, corner.vdd)
     deck += logic({"rst_n": "rst_n_d", "start": "start_d", "test_mode": "low_d", "code_sdi": "low_d",
                    "code_load": "low_d", "comp": "dout_d"})
     deck += core({name: f"{name}_l" for name in ["track"] + SWITCHES})

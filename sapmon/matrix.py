@@ -47,17 +47,13 @@ def tester(inputs):
     )
 
 
-def constant(name, level, vdd):
-    return f"v{name} {name}_a 0 {level * vdd}\na{name} [{name}_a] [{name}_d] to_digital\n"
-
-
 def tester_inputs(stimulus, port_mode, decision, done, vdd):
     """Constant tester inputs: reset for three clocks, mode and stimulus index."""
     index = STIMULI.index(stimulus)
     deck = converter.pwl_sources("tester_reset", [(0, 1), (3 * PERIOD, 0)], vdd)
-    deck += constant("port_mode", port_mode, vdd)
+    deck += converter.constant("port_mode", port_mode, vdd)
     for bit in range(5):
-        deck += constant(f"index{bit}", (index >> bit) & 1, vdd)
+        deck += converter.constant(f"index{bit}", (index >> bit) & 1, vdd)
     names = {"tester_reset": "tester_reset_d", "port_mode": "port_mode_d", "decision": decision, "done": done}
     names |= {f"index{bit}": f"index{bit}_d" for bit in range(5)}
     return deck, names
@@ -86,13 +82,13 @@ def direct_threshold(corner, folder, stimulus):
     """sapmon_core driven by the tester: track and the stimulus code come straight from it."""
     deck = converter.preamble(f"sapmon matrix, stimulus {stimulus}", corner)
     inputs, names = tester_inputs(stimulus, 0, "dout_d", "low_d", corner.vdd)
-    deck += inputs + constant("low", 0, corner.vdd) + tester(names)
+    deck += inputs + converter.constant("low", 0, corner.vdd) + tester(names)
     lines = {"track": "t_track_l"}
     for bit, name in zip(range(17, -1, -1), SWITCHES):
         lines[name] = f"t_code{bit}_l"
     deck += converter.core(lines)
     deck += probe_source(corner.vdd, stimulus)
-    deck += f"rsource_p src_p vinp {converter.SOURCE_OHMS}\nrsource_n src_n vinn {converter.SOURCE_OHMS}\n"
+    deck += converter.source_resistors()
     stop = (5 + STEPS * FRAME_CLOCKS + 1) * PERIOD
     deck += converter.control(stop, VECTORS)
     spice.run(deck, folder)
@@ -118,7 +114,7 @@ def port_threshold(corner, folder, stimulus):
     deck += port_bench(order + ["dout_d"])
     deck += converter.core({name: f"{name}_l" for name in ["track"] + SWITCHES})
     deck += probe_source(corner.vdd, stimulus)
-    deck += f"rsource_p src_p vinp {converter.SOURCE_OHMS}\nrsource_n src_n vinn {converter.SOURCE_OHMS}\n"
+    deck += converter.source_resistors()
     stop = (PORT_SETUP_CLOCKS + STEPS * PORT_FRAME_CLOCKS) * PERIOD
     deck += converter.control(stop, VECTORS)
     spice.run(deck, folder)

@@ -16,6 +16,19 @@ from sapmon import measure
 CYCLES = 31
 
 
+def two_panels(title):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    top.set_title(title, fontsize=9)
+    return figure, top, bottom
+
+
+def save(figure, axes, out):
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def sine_plot(codes_file, out, label):
     codes = np.loadtxt(codes_file)
     if codes.ndim != 1 or len(codes) < 8:
@@ -28,17 +41,13 @@ def sine_plot(codes_file, out, label):
     fitted = basis @ weights
     order = np.argsort(fitted)
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    figure, top, bottom = two_panels(f"near-Nyquist sine, {len(codes)} conversions, SNDR {fit['sndr_db']:.1f} dB\n{label}")
     top.plot(fitted[order], codes[order], ".", markersize=4)
     top.set_ylabel("code")
-    top.set_title(f"near-Nyquist sine, {len(codes)} conversions, SNDR {fit['sndr_db']:.1f} dB\n{label}", fontsize=9)
     bottom.plot(fitted[order], (codes - fitted)[order], ".", markersize=5)
     bottom.set_xlabel("fitted sine (code)")
     bottom.set_ylabel("error (LSB)")
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
+    save(figure, (top, bottom), out)
 
 
 def dc_plot(codes_file, out, label):
@@ -49,19 +58,15 @@ def dc_plot(codes_file, out, label):
     sweep = slice(2, 10)
     error = measure.endpoint_fit_error(inputs[sweep], codes[sweep])
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    figure, top, bottom = two_panels(f"DC transfer\n{label}")
     top.plot(inputs, codes, "o", markersize=4)
     top.plot([-1, 1], [0, 1023], ":", linewidth=0.8, label="ideal")
     top.legend(fontsize=8)
     top.set_ylabel("code")
-    top.set_title(f"DC transfer\n{label}", fontsize=9)
     bottom.plot(inputs[sweep], error, "o-", markersize=4)
     bottom.set_xlabel("differential input (V)")
     bottom.set_ylabel("error from end-point line (LSB)")
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
+    save(figure, (top, bottom), out)
 
 
 def main(argv=None):
