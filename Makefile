@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 BUILD := build
 COSIM := $(BUILD)/cosim
 
-.PHONY: all gmid cosim rtl-test rtl-reset pytest signoff test run hold-droop switch-ron clean
+.PHONY: all gmid cosim rtl-test rtl-reset pytest signoff test run hold-droop switch-ron crossings clean
 
 all: cosim gmid
 
@@ -59,8 +59,14 @@ test: pytest rtl-test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
+# the dc_codes deck at tt: inputs in volts and their codes
 run: cosim
-	$(PYTHON) -m sapmon.converter convert --corner tt --input 0.3 --folder $(BUILD)/run
+	signoff sim signoff/sapmon.toml dc_codes --corner tt
+	@cat $(BUILD)/signoff/sapmon.sim.dc_codes/spec/dc_codes/tt/codes.txt
 
 clean:
 	rm -rf $(BUILD)
+
+# each block's shortest bench at the crossings of the ranges, table into doc/notes/crossings.rst
+crossings:
+	$(PYTHON) -m sapmon.crossings --folder $(BUILD)/crossings

@@ -12,13 +12,20 @@ itest top 0 1u
 ctop top 0 3.4p
 .option reltol=1e-4 rshunt=1e12
 .control
-foreach level 0.0 0.5 1.0
-  alter vin dc = $level
+let worst = 0
+foreach millivolts 0 500 1000
+  let level = $millivolts/1000
+  alter vin dc = $&level
   tran 1n 3u
   let across = v(vin) - v(top)
   meas tran drop find across at=2.9u
   let ron_kohm = drop/1e-6/1e3
-  echo "vin $level V: ron $&ron_kohm kohm"
+  if ron_kohm gt worst
+    let worst = ron_kohm
+  end
+  set name = ron_{$millivolts}mv_kohm
+  echo "$name = $&ron_kohm"
 end
+echo "worst_ron_kohm = $&worst"
 .endc
 .end

@@ -49,8 +49,8 @@ Normal operation
 A conversion begins at the rising edge after start is sampled high while the converter is
 idle. The switches track for one clock (clock 0) and open at the next rising edge. The latch
 decides in the low half of each clock, and from clock 2 on each rising edge registers one
-decision and switches one capacitor of the higher side down. The code is registered at the end
-of clock 11, and done is high for one clock. Start held high runs conversions back to back,
+decision and switches one capacitor of the higher side down. The last decision is registered
+with the code at the rising edge that opens clock 11, and done is high during clock 11. Start held high runs conversions back to back,
 twelve clocks apart, and the switches then also track during clock 11. While idle and in reset
 the switches are open.
 

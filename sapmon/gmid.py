@@ -79,26 +79,6 @@ def write_table(rows, path):
         writer.writerows([[f"{value:.6g}" for value in row] for row in rows])
 
 
-def load_table(path):
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        if next(reader) != COLUMNS:
-            raise ValueError(f"{path}: not a gm/ID table")
-        return np.array([[float(value) for value in row] for row in reader])
-
-
-def width_for(table, length, gm_id, current):
-    """Width in um that carries the current at the given gm/ID and length."""
-    rows = table[np.isclose(table[:, 0], length)]
-    if not len(rows):
-        raise ValueError(f"no length {length} um in the table")
-    order = np.argsort(rows[:, 3])
-    density = np.interp(gm_id, rows[order, 3], rows[order, 2], left=np.nan, right=np.nan)
-    if not np.isfinite(density):
-        raise ValueError(f"gm/ID {gm_id} outside the table at {length} um")
-    return current / density
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="build gm/ID tables at the sign-off corners")
     parser.add_argument("--out", default="build/gmid")

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from sapmon import converter, measure, spice
+from sapmon import converter, measure, records, spice
 from sapmon.converter import (CMODE, LSB, PERIOD, STEPS, STIMULI, SWITCHES, TESTER_INPUTS,
-                              TESTER_OUTPUTS, WEIGHTS, WINDOW_LSB, NOMINAL_GAIN)
+                              TESTER_OUTPUTS, UNIT_SHIFT_LSB, WEIGHTS, WINDOW_LSB)
 
 THREE_ENTRIES = ["reset", "p8", "n8"]
 FRAME_CLOCKS = 3
@@ -17,10 +17,10 @@ PORT_SETUP_CLOCKS = 38
 
 
 def centre_lsb(stimulus):
-    """Nominal threshold of a stimulus: a P-side capacitor switched down needs a higher input."""
+    """Expected threshold of a stimulus: a P-side capacitor switched down needs a higher input."""
     if stimulus == "reset":
         return 0.0
-    weight = WEIGHTS[8 - int(stimulus[1])] * NOMINAL_GAIN
+    weight = WEIGHTS[8 - int(stimulus[1])] * UNIT_SHIFT_LSB
     return weight if stimulus[0] == "p" else -weight
 
 
@@ -37,13 +37,15 @@ def probe_source(vdd, stimulus):
 
 
 def tester(inputs):
+    """The tester drives track and the stimulus code onto the core's control lines itself."""
     code = [f"t_code{bit}" for bit in range(17, -1, -1)]
     return (
         f".model sar_tester d_cosim simulation=\"{converter.COSIM}/sar_tester.so\"\n"
         f"atester [clk_d {' '.join(inputs[name] for name in TESTER_INPUTS)}] "
         f"[{converter.nodes(code, '_d')} {converter.nodes(TESTER_OUTPUTS, '_d')}] sar_tester\n"
         f"atester_out [{converter.nodes(TESTER_OUTPUTS, '_d')}] [{converter.nodes(TESTER_OUTPUTS, '_l')}] to_analog\n"
-        f"atester_code [{converter.nodes(code, '_d')}] [{converter.nodes(code, '_l')}] to_analog\n"
+        f"atester_code [{converter.nodes(code, '_d')}] [{converter.nodes(SWITCHES, '_l')}] to_analog\n"
+        f"atester_track [t_track_d] [track_l] to_analog\n"
     )
 
 
@@ -83,16 +85,11 @@ def direct_threshold(corner, folder, stimulus):
     deck = converter.preamble(f"sapmon matrix, stimulus {stimulus}", corner)
     inputs, names = tester_inputs(stimulus, 0, "dout_d", "low_d", corner.vdd)
     deck += inputs + converter.constant("low", 0, corner.vdd) + tester(names)
-    lines = {"track": "t_track_l"}
-    for bit, name in zip(range(17, -1, -1), SWITCHES):
-        lines[name] = f"t_code{bit}_l"
-    deck += converter.core(lines)
     deck += probe_source(corner.vdd, stimulus)
-    deck += converter.source_resistors()
     stop = (5 + STEPS * FRAME_CLOCKS + 1) * PERIOD
     deck += converter.control(stop, VECTORS)
     spice.run(deck, folder)
-    return read_threshold(converter.read_wave(Path(folder) / "wave.txt"), corner.vdd, stimulus)
+    return read_threshold(records.read_wave(Path(folder) / "wave.txt"), corner.vdd, stimulus)
 
 
 def port_bench(inputs):
@@ -112,13 +109,11 @@ def port_threshold(corner, folder, stimulus):
     deck += inputs + converter.pwl_sources("rst_n", [(2 * PERIOD, 1)], corner.vdd)
     order = ["rst_n_d", names["tester_reset"], names["port_mode"]] + [names[f"index{bit}"] for bit in range(4, -1, -1)]
     deck += port_bench(order + ["dout_d"])
-    deck += converter.core({name: f"{name}_l" for name in ["track"] + SWITCHES})
     deck += probe_source(corner.vdd, stimulus)
-    deck += converter.source_resistors()
     stop = (PORT_SETUP_CLOCKS + STEPS * PORT_FRAME_CLOCKS) * PERIOD
     deck += converter.control(stop, VECTORS)
     spice.run(deck, folder)
-    return read_threshold(converter.read_wave(Path(folder) / "wave.txt"), corner.vdd, stimulus)
+    return read_threshold(records.read_wave(Path(folder) / "wave.txt"), corner.vdd, stimulus)
 
 
 def each_stimulus(job, corner, folder, stimuli):

@@ -10,9 +10,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sapmon.limits.toml"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice"
-STDCELL_SPICE = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 CELLS = ["sar_bootstrap", "sar_dac", "sar_driver", "sar_sampling_driver", "sar_preamp", "sar_latch", "sar_bias"]
 
@@ -36,28 +33,49 @@ class SimulationError(RuntimeError):
     pass
 
 
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's models cannot be found")
+    path = Path(root) / "ihp-sg13g2"
+    if not path.is_dir():
+        raise SimulationError(f"{path} does not exist")
+    return path
+
+
+def models():
+    return kit() / "libs.tech" / "ngspice"
+
+
+def stdcell_spice():
+    return kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
 def corners():
     with open(LIMITS, "rb") as handle:
         return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
 
 
-def header(name, seed=None):
-    """Model libraries and parameters of one corner, written as the sign-off decks load them."""
-    corner = corners()[name]
+def header(name, seed=None, corner=None):
+    """Model libraries and parameters of one corner, written as the sign-off decks load them.
+
+    A corner that is not among the locked ones (a crossing) is given as a dictionary of the same keys.
+    """
+    corner = corner or corners()[name]
     process = corner["process"]
     suffix = "_mismatch" if seed else ""
     res = corner.get("res", "typ")
     cap = corner.get("cap", "typ")
     hbt = corner.get("hbt", "typ")
-    models = MODELS / "models"
+    libraries = models() / "models"
     lines = [
         f"* run at {name}",
-        f".lib {models}/cornerMOSlv.lib mos_{process}{suffix}",
-        f".lib {models}/cornerMOShv.lib mos_{process}{suffix}",
-        f".lib {models}/cornerRES.lib res_{res}{suffix}",
-        f".lib {models}/cornerCAP.lib cap_{cap}{suffix}",
-        f".lib {models}/cornerHBT.lib hbt_{hbt}{suffix}",
-        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".lib {libraries}/cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib {libraries}/cornerMOShv.lib mos_{process}{suffix}",
+        f".lib {libraries}/cornerRES.lib res_{res}{suffix}",
+        f".lib {libraries}/cornerCAP.lib cap_{cap}{suffix}",
+        f".lib {libraries}/cornerHBT.lib hbt_{hbt}{suffix}",
+        f".lib {libraries}/cornerDIO.lib dio_{process}",
         f".option seed={seed or 1}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
@@ -68,7 +86,7 @@ def header(name, seed=None):
 
 
 def spiceinit(folder):
-    Path(folder, ".spiceinit").write_text(SPICEINIT.format(osdi=MODELS / "osdi", root=ROOT))
+    Path(folder, ".spiceinit").write_text(SPICEINIT.format(osdi=models() / "osdi", root=ROOT))
 
 
 def run(deck_text, folder, timeout=3600):
@@ -88,7 +106,8 @@ def run(deck_text, folder, timeout=3600):
     if TIMESTEP.search(log) and "method=gear" not in deck_text:
         (folder / "run_trapezoidal.log").write_text(log)
         print(f"{folder.name}: trapezoidal integration stopped on a small time step, rerun with gear")
-        return run(deck_text.replace(".option ", ".option method=gear ", 1), folder, timeout)
+        title, _, body = deck_text.partition("\n")
+        return run(f"{title}\n.option method=gear\n{body}", folder, timeout)
     if result.returncode != 0 or FAILURE.search(log):
         raise SimulationError(f"ngspice failed in {folder}, see run.log")
     return parse_figures(log)
@@ -103,6 +122,17 @@ def parse_figures(text):
     return figures
 
 
+def prepare(deck, name, seed=None, corner=None):
+    """A bench deck with the corner's models and the project's cells, as the sign-off would run it."""
+    text = Path(deck).read_text()
+    text = text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", str(kit().parent))
+    own = {f".include cells/{cell}.spice" for cell in CELLS}
+    text = "\n".join(line for line in text.splitlines() if line.strip() not in own) + "\n"
+    title, _, body = text.partition("\n")
+    includes = "".join(f".include {ROOT}/cells/{cell}.spice\n" for cell in CELLS)
+    return f"{title}\n{header(name, seed, corner)}{includes}{body}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run a deck at one corner outside sign-off")
     parser.add_argument("deck")
@@ -110,14 +140,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int)
     parser.add_argument("--folder", required=True)
     args = parser.parse_args(argv)
-
-    text = Path(args.deck).read_text()
-    text = text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", str(KIT.parent))
-    own = {f".include cells/{cell}.spice" for cell in CELLS}
-    text = "\n".join(line for line in text.splitlines() if line.strip() not in own) + "\n"
-    title, _, body = text.partition("\n")
-    includes = "".join(f".include {ROOT}/cells/{cell}.spice\n" for cell in CELLS)
-    figures = run(f"{title}\n{header(args.corner, args.seed)}{includes}{body}", args.folder)
+    figures = run(prepare(args.deck, args.corner, args.seed), args.folder)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -65,6 +65,11 @@ def test_endpoint_fit_error_sorts_inputs():
     assert sorted(backward) == sorted(forward)
 
 
+def test_endpoint_fit_error_finds_the_outer_inputs_anywhere_in_the_list():
+    error = measure.endpoint_fit_error([1, 0, 2], [11, 0, 20])
+    assert list(error) == pytest.approx([0.0, 1.0, 0.0])
+
+
 def test_endpoint_fit_error_rejects_garbled():
     with pytest.raises(ValueError):
         measure.endpoint_fit_error([0, 1], [0, 1])

@@ -1,7 +1,6 @@
-import numpy as np
 import pytest
 
-from sapmon import converter, spice
+from sapmon import spice
 
 
 def test_figures_with_and_without_trailing_text():
@@ -20,28 +19,10 @@ def test_error_lines_mark_a_failed_run():
     assert not spice.FAILURE.search("error_lsb = 0.07\nWarning: singular matrix\n")
 
 
-def test_missing_waveform_fails(tmp_path):
+def test_kit_path_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spice.SimulationError):
-        converter.read_wave(tmp_path / "wave.txt")
-
-
-def test_garbled_waveform_fails(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("time v(done_l)\n" + "0 1 2\n" * 20)
-    with pytest.raises((spice.SimulationError, ValueError)):
-        converter.read_wave(path)
-
-
-def test_codes_read_at_each_done_strobe():
-    period = converter.PERIOD
-    time = [index * period / 8 for index in range(80)]
-    wave = {"time": np.array(time)}
-    done = [1.2 if 16 <= index < 24 or 56 <= index < 64 else 0.0 for index in range(80)]
-    wave["v(done_l)"] = np.array(done)
-    for bit in range(10):
-        first = (645 >> bit) & 1
-        second = (18 >> bit) & 1
-        wave[f"v(code{bit}_l)"] = np.array(
-            [1.2 * (first if index < 40 else second) for index in range(80)])
-    _, codes = converter.codes_at_done(wave, 1.2)
-    assert list(codes) == [645, 18]
+        spice.header("tt")
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
+    with pytest.raises(spice.SimulationError):
+        spice.stdcell_spice()

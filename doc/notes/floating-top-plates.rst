@@ -4,9 +4,9 @@ Floating top plates in the operating point
 Symptom
 -------
 
-A settling deck with a constant input stopped at the first clock edge with "timestep too small"
-on node vdd, after a singular-matrix warning in the operating point. The same deck with a
-stepped input ran.
+A settling deck with a constant input (tt, schematic, run while the first cut was built) stopped
+at the first clock edge with "timestep too small" on node vdd, after a singular-matrix warning in
+the operating point. The same deck with a stepped input ran.
 
 Cause
 -----

@@ -26,7 +26,7 @@ The switch was cut to 4.5 um, and the same bench then read 58.4 dB at tt, as it 
 sign-off run of 2026-12-25 (schematic). The settling, hold
 droop and on-resistance figures of the narrower switch are in the other notes on the switch.
 
-This departs from the plan's target of at most 1 kohm on-resistance at ss_cold. The requirement
+This departs from the first-cut target of at most 1 kohm on-resistance at ss_cold. The requirement
 behind that target is settling to 0.25 LSB within one clock through the source, which the
 settling row holds at every corner (0.064 LSB at worst, ff_hot, in the sign-off run of
 2026-12-25).
