@@ -1,0 +1,92 @@
+"""Small layouts for the own-rule script, each clean or with exactly one known violation."""
+
+import gdstk
+
+ACTIV = (1, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METAL1 = (8, 0)
+METAL3 = (30, 0)
+TOPMETAL2 = (134, 0)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def tie(cell, x, y):
+    box(cell, ACTIV, x, y, x + 1, y + 1)
+    box(cell, PSD, x - 0.2, y - 0.2, x + 1.2, y + 1.2)
+
+
+def clean(cell):
+    """N+ 15 um from a tie, an N+ tap inside an NWell far away, wide lines at their spaces."""
+    tie(cell, 0, 0)
+    box(cell, ACTIV, 15, 0, 16, 1)
+    box(cell, NWELL, 60, 0, 70, 10)
+    box(cell, ACTIV, 62, 2, 63, 3)
+    box(cell, METAL1, 0, 20, 0.4, 25)
+    box(cell, METAL1, 0.62, 20, 0.78, 25)
+    box(cell, METAL3, 0, 30, 0.5, 35)
+    box(cell, METAL3, 0.74, 30, 0.9, 35)
+    box(cell, METAL3, 0, 40, 12, 52)
+    box(cell, METAL3, 12.6, 40, 12.8, 52)
+    box(cell, TOPMETAL2, 0, 60, 6, 120)
+    box(cell, TOPMETAL2, 11, 60, 13, 120)
+
+
+def lu_b_far(cell):
+    """One N+ area whose far end lies 24 um from the only tie."""
+    tie(cell, 0, 0)
+    box(cell, ACTIV, 10, 0, 25, 1)
+
+
+def metal1_wide(cell):
+    """A Metal1 line 0.4 um wide with a narrow one 0.2 um beside it over 5 um."""
+    box(cell, METAL1, 0, 0, 0.4, 5)
+    box(cell, METAL1, 0.6, 0, 0.76, 5)
+
+
+def metal3_wide(cell):
+    """A Metal3 line 0.5 um wide with a narrow one 0.22 um beside it over 5 um."""
+    box(cell, METAL3, 0, 0, 0.5, 5)
+    box(cell, METAL3, 0.72, 0, 0.88, 5)
+
+
+def metal3_very_wide(cell):
+    """A Metal3 plate 12 um wide with a line 0.5 um beside it over 12 um."""
+    box(cell, METAL3, 0, 0, 12, 12)
+    box(cell, METAL3, 12.5, 0, 12.7, 12)
+
+
+def topmetal2_wide(cell):
+    """A TopMetal2 line 6 um wide with another 4 um beside it over 60 um."""
+    box(cell, TOPMETAL2, 0, 0, 6, 60)
+    box(cell, TOPMETAL2, 10, 0, 12, 60)
+
+
+def short_run(cell):
+    """A Metal1 line 0.4 um wide with a narrow one 0.2 um beside it over only 0.8 um: no violation."""
+    box(cell, METAL1, 0, 0, 0.4, 5)
+    box(cell, METAL1, 0.6, 0, 0.76, 0.8)
+
+
+CASES = {
+    "clean": (clean, 0, 0),
+    "lu_b_far": (lu_b_far, 1, 0),
+    "metal1_wide": (metal1_wide, 0, 1),
+    "metal3_wide": (metal3_wide, 0, 1),
+    "metal3_very_wide": (metal3_very_wide, 0, 1),
+    "topmetal2_wide": (topmetal2_wide, 0, 1),
+    "short_run": (short_run, 0, 0),
+}
+
+
+def write(name, path):
+    """Write a case as a GDS file with one top cell; returns its expected LU.b and spacing counts."""
+    build, lu_b, spacing = CASES[name]
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell(name)
+    build(cell)
+    library.write_gds(str(path))
+    return lu_b, spacing
