@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 BUILD := build
 COSIM := $(BUILD)/cosim
 
-.PHONY: all gmid cosim rtl-test rtl-reset pytest signoff test run hold-droop switch-ron clean
+.PHONY: all gmid cosim gds layout-png rtl-test rtl-reset pytest signoff test run hold-droop switch-ron clean
 
 all: cosim gmid
 
@@ -46,10 +46,16 @@ hold-droop:
 switch-ron:
 	$(PYTHON) -m sapmon.spice benches/switch_ron.sp --corner ss_cold --folder $(BUILD)/switch_ron
 
+gds:
+	$(PYTHON) layout/sar_dac.py $(BUILD)/gds/sar_dac.gds
+
+layout-png: gds
+	$(PYTHON) layout/plot.py $(BUILD)/gds/sar_dac.gds doc/figures/sar_dac_layout.png
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim gds
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
