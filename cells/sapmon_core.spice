@@ -8,6 +8,11 @@ xswitch_n vinn topn track vdd vss sar_bootstrap
 * array
 xdac topp topn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vss sar_dac
 
+* wire estimates: 100 um of 1.64 um TopMetal1 from the array to the switch and the comparator,
+* from the kit's typical extraction table to substrate (5.649 aF/um2 and 37.383 aF/um an edge)
+cwire_p topp vss 8.4f
+cwire_n topn vss 8.4f
+
 * bottom-plate drivers
 * C5 and C4 sample the input on their bottom plates, so the held input is scaled by the
 * same top-plate share as the DAC steps and full scale reaches past 1.0 V
