@@ -25,8 +25,7 @@ TOPMETAL1 = (126, 0)
 TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
 
-# unit cell: Metal5 plate 3.2 x 4.9 um around the 2 x 2 um MIM, 0.3 um apart; the plate is
-# taller than the MIM needs so that all ten bus tracks run under it
+# the Metal5 plate is taller than the MIM needs, so that all ten bus tracks run under it
 PITCH_X = 3.5
 PITCH_Y = 5.2
 CX = PITCH_X / 2
@@ -40,21 +39,21 @@ STRIP = 0.82
 TM1_SPACE = 1.64
 BAR = 1.64
 
-# streets between the two sides and channels for the row joins: a grounded TopMetal1
-# line with its spacing on either side
+# streets between the two sides and the channels for the row joins hold a grounded
+# TopMetal1 line with its spacing on either side
 STREET = 3 * TM1_SPACE
 STREET_Y = 3 * TM1_SPACE + 2 * STRIP - PITCH_Y
 CELLS = 34
 CENTRE = 17
 
-# bottom-plate tracks on Metal3 in every row: bits 0 to 8, then vss
+# bus tracks on Metal3 in every row, bits 0 to 8 and then vss
 TRACK_PITCH = 0.41
 TRACK_WIDTH = 0.2
 VSS_TRACK = 9
 
-# one quadrant, counted from the array centre outward (row, then column); a digit is the
-# bit of that unit's capacitor, and 0 is C0 in the north quadrants and the terminating
-# unit in the south ones
+# one quadrant, counted from the array centre outward by row and then column. A digit is
+# the bit of that unit's capacitor, and 0 is C0 in the north quadrants and the terminating
+# unit in the south ones.
 PLACEMENT = [
     "0868486828684868",
     "8787878787878787",
@@ -195,7 +194,7 @@ def draw_grounds(drawing):
     inner_east = column_x(CENTRE) - EDGE
     top_row, bottom_row = row_y(CELLS - 1) + EDGE, row_y(1) - EDGE
 
-    # Metal5 ground around the plates: dummy ring, channels and streets
+    # Metal5 ground around the plates
     drawing.rect(METAL5, -BAR, 0, WIDTH + BAR, bottom_row)
     drawing.rect(METAL5, -BAR, top_row, WIDTH + BAR, HEIGHT)
     drawing.rect(METAL5, -BAR, 0, first, HEIGHT)
@@ -207,7 +206,7 @@ def draw_grounds(drawing):
             drawing.square(VIA4, x, row_y(row) + CY, 0.19)
             drawing.square(VIA3, x, track_y(row, VSS_TRACK), 0.19)
 
-    # TopMetal1 ground: bars outside the dummy columns, the two streets, dummy rows joined
+    # TopMetal1 ground around the strips
     drawing.rect(TOPMETAL1, -BAR, 0, 0, HEIGHT)
     drawing.rect(TOPMETAL1, WIDTH, 0, WIDTH + BAR, HEIGHT)
     drawing.rect(TOPMETAL1, -BAR, MIDDLE_Y - STRIP, WIDTH + BAR, MIDDLE_Y + STRIP)
@@ -256,7 +255,7 @@ def draw_top_routes(drawing):
     for x in (WEST_CHANNEL, EAST_CHANNEL):
         drawing.rect(METAL5, x - 2.0, RING_BOTTOM - 1.0, x + 2.0, 0)
 
-    # topp: north-east exit, over the top, down the west side to the south-west exit
+    # topp from the north-east exit over the top to the south-west exit
     drawing.rect(TOPMETAL1, WEST_ROUTE - ROUTE, HEIGHT + 4.14, EAST_CHANNEL + STRIP, HEIGHT + 6.14)
     drawing.rect(TOPMETAL1, WEST_ROUTE - ROUTE, BOTTOM_ROUTE - ROUTE, WEST_ROUTE + ROUTE, HEIGHT + 6.14)
     drawing.rect(TOPMETAL1, WEST_ROUTE - ROUTE, BOTTOM_ROUTE - ROUTE, WEST_CHANNEL + STRIP, BOTTOM_ROUTE + ROUTE)
@@ -267,7 +266,7 @@ def draw_top_routes(drawing):
     for column in range(0, CELLS, 2):
         drawing.square(TOPVIA1, column_x(column) + CX, HEIGHT + 8.6, 0.42)
 
-    # topn: north-west exit crosses topp on TopMetal2, then over the top and down the east side
+    # topn from the north-west exit, across topp on TopMetal2, to the south-east exit
     for y in (HEIGHT + 0.5, HEIGHT + 11.06):
         drawing.rect(TOPMETAL1, WEST_CHANNEL - 1.0, y, WEST_CHANNEL + 1.0, y + 2.0)
         drawing.square(TOPVIA2, WEST_CHANNEL, y + 1.0, 0.9)
@@ -281,7 +280,7 @@ def draw_top_routes(drawing):
 def draw_buses(drawing):
     ring = RING_X + RING_WIDTH / 2
 
-    # row tracks out to the bus columns on either side; vss runs on to the substrate ring
+    # row tracks out to the bus columns, vss on to the substrate ring
     for row in range(1, CELLS - 1):
         north = row >= CENTRE
         for bit in range(9):
