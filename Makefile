@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 BUILD := build
 COSIM := $(BUILD)/cosim
 
-.PHONY: all gmid cosim rtl-test rtl-reset pytest signoff test run hold-droop switch-ron crossings clean
+.PHONY: all gmid cosim gds extract layout-png rtl-test rtl-reset pytest signoff test run hold-droop switch-ron crossings clean
 
 all: cosim gmid
 
@@ -39,17 +39,27 @@ rtl-reset: $(BUILD)/rtl/tb_sar_logic
 	@cd $(BUILD)/rtl && vvp -n tb_sar_logic > reset.log && grep '^reset_unknowns = ' reset.log
 
 # droop of the held input over ten clocks at the leakiest corner, against a quarter LSB
-hold-droop:
+hold-droop: extract
 	$(PYTHON) -m sapmon.spice benches/hold_droop.sp --corner ff_hot --folder $(BUILD)/hold_droop
 
 # on-resistance of the sampling switch at 0, 0.5 and 1.0 V input at the slowest corner
-switch-ron:
+switch-ron: extract
 	$(PYTHON) -m sapmon.spice benches/switch_ron.sp --corner ss_cold --folder $(BUILD)/switch_ron
+
+gds:
+	$(PYTHON) layout/sar_dac.py $(BUILD)/gds/sar_dac.gds
+
+# the array as Magic extracts it, for design runs outside sign-off
+extract: gds
+	signoff extract signoff/sar_dac.toml
+
+layout-png: gds
+	$(PYTHON) layout/plot.py $(BUILD)/gds/sar_dac.gds doc/figures/sar_dac_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim gds
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -68,5 +78,5 @@ clean:
 	rm -rf $(BUILD)
 
 # each block's shortest bench at the crossings of the ranges, table into doc/notes/crossings.rst
-crossings:
+crossings: extract
 	$(PYTHON) -m sapmon.crossings --folder $(BUILD)/crossings

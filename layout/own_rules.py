@@ -18,6 +18,7 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal5": (67, 0),
     "TopMetal2": (134, 0),
+    "MIM": (36, 0),
 }
 
 TIE_REACH_UM = 20.0
@@ -115,31 +116,55 @@ def lu_b(layout, top):
     return violations, worst, n_plus.count()
 
 
-def wide_spacing(layout, top):
-    """Spaces below each rule beside lines wider than its width over a parallel run above its length."""
+def wide_spacing(layout, top, window=1.0):
+    """Spaces beside lines wider than each rule's width over a parallel run above its length.
+
+    Pairs are searched up to the rule's space plus the window, so that the smallest margin is
+    known even where nothing violates; a negative margin is a violation.
+    """
     dbu = layout.dbu
-    violations, worst = 0, None
+    violations, margin = 0, None
     for name, width, run, space in WIDE_SPACING:
         metal = region(layout, top, name)
         if metal.is_empty():
             continue
         half = int(round(width / 2 / dbu))
         wide = metal.sized(-half).sized(half)
-        pairs = metal.separation_check(wide, int(round(space / dbu)), False, db.Region.Euclidian, None,
-                                       int(round(run / dbu)) + 1, None)
+        pairs = metal.separation_check(wide, int(round((space + window) / dbu)), False, db.Region.Euclidian,
+                                       None, int(round(run / dbu)) + 1, None)
         for pair in pairs.each():
-            distance = pair.distance() * dbu
-            violations += 1
-            worst = distance if worst is None else min(worst, distance)
-    return violations, worst
+            slack = pair.distance() * dbu - space
+            if slack < -1e-9:
+                violations += 1
+            margin = slack if margin is None else min(margin, slack)
+    return violations, margin
+
+
+def mim_units(layout, top):
+    return region(layout, top, "MIM").count()
+
+
+def netlist_units(path):
+    """cap_cmim instances in an extracted netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path} does not exist")
+    lines = path.read_text(errors="replace").splitlines()
+    return sum(1 for line in lines if line.lower().startswith("x") and " cap_cmim " in f" {line.lower()} ")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b and the wide-line spacing rules on a GDS file")
     parser.add_argument("gds")
+    parser.add_argument("--netlist", help="extracted netlist of the same layout, whose MIM units must match")
     args = parser.parse_args(argv)
     try:
         layout, top = load(args.gds)
+        if args.netlist:
+            drawn, extracted = mim_units(layout, top), netlist_units(args.netlist)
+            print(f"mim_units = {drawn}")
+            if drawn != extracted:
+                raise LayoutError(f"{drawn} MIM units drawn but {extracted} in {args.netlist}, not the same layout")
     except LayoutError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -152,10 +177,12 @@ def main(argv=None):
     else:
         print(f"lu_b_worst_um = {worst:.3f}")
 
-    violations, worst = wide_spacing(layout, top)
+    violations, margin = wide_spacing(layout, top)
     print(f"wide_space_violations = {violations}")
-    if worst is not None:
-        print(f"wide_space_worst_um = {worst:.3f}")
+    if margin is None:
+        print("no line lies within 1 um of its wide-line space beside a wide line")
+    else:
+        print(f"wide_space_margin_um = {margin:.3f}")
     return 0
 
 

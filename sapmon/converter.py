@@ -7,7 +7,6 @@ from sapmon import spice
 
 ROOT = spice.ROOT
 COSIM = ROOT / "build" / "cosim"
-CELLS = spice.CELLS
 LEVELS = ["sar_comparator", "sapmon_core"]
 
 PERIOD = 1 / 1.2e6
@@ -53,7 +52,7 @@ class Corner:
             self.vref = corner["params"]["vref"]
             self.seed = seed
             self.header = spice.header(name, seed)
-            self.cells = "".join(f".include {ROOT}/cells/{cell}.spice\n" for cell in CELLS)
+            self.cells = spice.cell_includes()
 
 
 def folder_for(default):

@@ -129,8 +129,17 @@ def prepare(deck, name, seed=None, corner=None):
     own = {f".include cells/{cell}.spice" for cell in CELLS}
     text = "\n".join(line for line in text.splitlines() if line.strip() not in own) + "\n"
     title, _, body = text.partition("\n")
-    includes = "".join(f".include {ROOT}/cells/{cell}.spice\n" for cell in CELLS)
-    return f"{title}\n{header(name, seed, corner)}{includes}{body}"
+    return f"{title}\n{header(name, seed, corner)}{cell_includes()}{body}"
+
+
+def cell_includes():
+    """The project's cells, with the DAC array as extracted from its layout (make extract)."""
+    extracted = ROOT / "build" / "extracted" / "sar_dac.spice"
+    if not extracted.exists():
+        raise SimulationError(f"{extracted} is missing, run make extract first")
+    lines = [f".include {extracted}\n" if cell == "sar_dac" else f".include {ROOT}/cells/{cell}.spice\n"
+             for cell in CELLS]
+    return "".join(lines)
 
 
 def main(argv=None):

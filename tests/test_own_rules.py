@@ -40,7 +40,10 @@ def test_worst_distances(tmp_path, capsys):
     assert figures(capsys.readouterr().out)["lu_b_worst_um"] == pytest.approx(24.0, abs=0.01)
     layouts.write("metal1_wide", tmp_path / "metal1.gds")
     own_rules.main([str(tmp_path / "metal1.gds")])
-    assert figures(capsys.readouterr().out)["wide_space_worst_um"] == pytest.approx(0.2, abs=0.001)
+    assert figures(capsys.readouterr().out)["wide_space_margin_um"] == pytest.approx(-0.02, abs=0.001)
+    layouts.write("clean", tmp_path / "clean.gds")
+    own_rules.main([str(tmp_path / "clean.gds")])
+    assert figures(capsys.readouterr().out)["wide_space_margin_um"] == pytest.approx(0.0, abs=0.001)
 
 
 def test_missing_file_fails(tmp_path):
@@ -51,3 +54,20 @@ def test_garbled_file_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x00\x03this is not a stream file" * 4)
     assert own_rules.main([str(path)]) != 0
+
+
+def test_netlist_of_another_layout_fails(tmp_path, capsys):
+    layouts.write("clean", tmp_path / "clean.gds")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sar_dac a b\nX0 a b cap_cmim l=2u w=2u\n.ends\n")
+    assert own_rules.main([str(tmp_path / "clean.gds"), "--netlist", str(netlist)]) != 0
+    assert own_rules.main([str(tmp_path / "clean.gds"), "--netlist", str(tmp_path / "missing.spice")]) != 0
+
+
+def test_netlist_of_the_same_layout_passes(tmp_path, capsys):
+    path = tmp_path / "units.gds"
+    layouts.write("two_units", path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sar_dac a b\nX0 a b cap_cmim l=2u w=2u\nX1 a b cap_cmim l=2u w=2u\n.ends\n")
+    assert own_rules.main([str(path), "--netlist", str(netlist)]) == 0
+    assert figures(capsys.readouterr().out)["mim_units"] == 2

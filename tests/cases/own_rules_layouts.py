@@ -8,6 +8,7 @@ NWELL = (31, 0)
 METAL1 = (8, 0)
 METAL3 = (30, 0)
 TOPMETAL2 = (134, 0)
+MIM = (36, 0)
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -71,6 +72,12 @@ def short_run(cell):
     box(cell, METAL1, 0.6, 0, 0.76, 0.8)
 
 
+def two_units(cell):
+    """Two MIM plates and nothing else: clean."""
+    box(cell, MIM, 0, 0, 2, 2)
+    box(cell, MIM, 5, 0, 7, 2)
+
+
 CASES = {
     "clean": (clean, 0, 0),
     "lu_b_far": (lu_b_far, 1, 0),
@@ -79,6 +86,7 @@ CASES = {
     "metal3_very_wide": (metal3_very_wide, 0, 1),
     "topmetal2_wide": (topmetal2_wide, 0, 1),
     "short_run": (short_run, 0, 0),
+    "two_units": (two_units, 0, 0),
 }
 
 
