@@ -46,10 +46,10 @@ xload dout_load dout vdd 0 sg13g2_inv_1
 
 .option reltol=1e-4 rshunt=1e12
 .save v(vdd) v(track) v(vinp) v(vinn) v(xcore.topp) v(xcore.topn)
-.save v(xcore.xswitch_p.trackb) v(xcore.xswitch_p.gate) v(xcore.xswitch_p.boost) v(xcore.xswitch_p.bottom)
-.save v(xcore.xswitch_p.control) v(xcore.xswitch_p.guard)
-.save v(xcore.xswitch_n.trackb) v(xcore.xswitch_n.gate) v(xcore.xswitch_n.boost) v(xcore.xswitch_n.bottom)
-.save v(xcore.xswitch_n.control) v(xcore.xswitch_n.guard)
+.save v(xcore.xswitch_p.trackb) v(xcore.xswitch_p.gate_low) v(xcore.xswitch_p.gate)
+.save v(xcore.xswitch_p.boost) v(xcore.xswitch_p.bottom) v(xcore.xswitch_p.control) v(xcore.xswitch_p.guard)
+.save v(xcore.xswitch_n.trackb) v(xcore.xswitch_n.gate_low) v(xcore.xswitch_n.gate)
+.save v(xcore.xswitch_n.boost) v(xcore.xswitch_n.bottom) v(xcore.xswitch_n.control) v(xcore.xswitch_n.guard)
 .tran 1n {first+7*period}
 
 .control
@@ -65,6 +65,7 @@ foreach side p n
   let vin = v(vin{$side})
   let top = v(xcore.top{$side})
   let trackb = v(xcore.xswitch_{$side}.trackb)
+  let gate_low = v(xcore.xswitch_{$side}.gate_low)
   let gate = v(xcore.xswitch_{$side}.gate)
   let boost = v(xcore.xswitch_{$side}.boost)
   let bottom = v(xcore.xswitch_{$side}.bottom)
@@ -74,16 +75,14 @@ foreach side p n
   * thin-oxide devices of sar_bootstrap, terminals in the cell's order (d g s b)
   let xmip = vecmax(quad(trackb, v(track), v(vdd), v(vdd)))
   let xmin = vecmax(quad(trackb, v(track), zero, zero))
-  let xmb = vecmax(quad(bottom, trackb, zero, zero))
-  let xmc = vecmax(quad(boost, gate, v(vdd), boost))
-  let xmg = vecmax(quad(boost, control, gate, boost))
-  let xmx = vecmax(quad(boost, gate, control, boost))
-  let xmt = vecmax(quad(control, v(track), bottom, zero))
+  let xmb = vecmax(quad(bottom, gate_low, zero, zero))
   let xmd = vecmax(quad(guard, trackb, zero, zero))
-  echo "switch $side: XMIP $&xmip XMIN $&xmin XMB $&xmb XMC $&xmc XMG $&xmg XMX $&xmx XMT $&xmt XMD $&xmd V"
-  let thin_oxide_max_v = max(thin_oxide_max_v, max(max(max(xmip, xmin), max(xmb, xmc)), max(max(xmg, xmx), max(xmt, xmd))))
+  echo "switch $side: XMIP $&xmip XMIN $&xmin XMB $&xmb XMD $&xmd V"
+  let largest = max(max(xmip, xmin), max(xmb, xmd))
+  let thin_oxide_max_v = max(thin_oxide_max_v, largest)
 
   let lowest = min(min(min(vecmin(vin), vecmin(top)), min(vecmin(trackb), vecmin(gate))), min(min(vecmin(boost), vecmin(bottom)), min(vecmin(control), vecmin(guard))))
+  let lowest = min(lowest, vecmin(gate_low))
   let bottom_lowest = vecmin(bottom)
   echo "switch $side: lowest node $&lowest V, bottom plate $&bottom_lowest V"
   let lowest_node_v = min(lowest_node_v, lowest)
