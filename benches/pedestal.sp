@@ -49,7 +49,8 @@ xreplica replica_d replica_g 0 0 sg13_hv_nmos w=4.5u l=0.6u ng=1
 
 .option reltol=1e-4 rshunt=1e12
 .save v(vdd) v(track) v(vinp) v(vinn) v(src_p) v(src_n) v(xcore.topp) v(xcore.topn)
-.save v(xcore.xswitch_p.gate) v(xcore.xswitch_n.gate) i(vreplica_d)
+.save v(xcore.xswitch_p.gate) v(xcore.xswitch_n.gate) v(xcore.xswitch_p.gate_low) v(xcore.xswitch_n.gate_low)
+.save i(vreplica_d)
 
 .control
 dc vreplica_g 0 1.5 1m
@@ -70,13 +71,29 @@ let half = v(vdd)/2
 let open_p = v(xcore.xswitch_p.gate) - min(v(vinp), v(xcore.topp)) - vth
 let open_n = v(xcore.xswitch_n.gate) - min(v(vinn), v(xcore.topn)) - vth
 
-* opening delay at every hold edge, from the 50% fall of track
+* edge sequence at every track start and hold edge, from the 50% edge of track
 let delay = vector(20)
+let conduct = vector(20)
+let release = vector(20)
+let ground = vector(20)
 let held_p = vector(5)
 let held_n = vector(5)
 let level = vector(5)/4
 let k = 0
 while k < 10
+  let start = first + k*period - tclk/2
+  let stop = start + tclk
+  meas tran rise_t when v(track)=half rise=1 from=$&start to=$&stop
+  let stop = rise_t + 20n
+  meas tran conduct_p_t when v(xcore.xswitch_p.gate)=$&vth rise=1 from=$&rise_t to=$&stop
+  meas tran conduct_n_t when v(xcore.xswitch_n.gate)=$&vth rise=1 from=$&rise_t to=$&stop
+  meas tran release_p_t when v(xcore.xswitch_p.gate_low)=half fall=1 from=$&rise_t to=$&stop
+  meas tran release_n_t when v(xcore.xswitch_n.gate_low)=half fall=1 from=$&rise_t to=$&stop
+  let conduct[2*k] = conduct_p_t - rise_t
+  let conduct[2*k+1] = conduct_n_t - rise_t
+  let release[2*k] = release_p_t - rise_t
+  let release[2*k+1] = release_n_t - rise_t
+
   let start = first + k*period + tclk/2
   let stop = start + tclk/2 + 20n
   meas tran fall_t when v(track)=half fall=1 from=$&start to=$&stop
@@ -84,6 +101,10 @@ while k < 10
   meas tran open_n_t when open_n=0 fall=1 from=$&fall_t to=$&stop
   let delay[2*k] = open_p_t - fall_t
   let delay[2*k+1] = open_n_t - fall_t
+  meas tran ground_p_t when v(xcore.xswitch_p.gate_low)=half rise=1 from=$&fall_t to=$&stop
+  meas tran ground_n_t when v(xcore.xswitch_n.gate_low)=half rise=1 from=$&fall_t to=$&stop
+  let ground[2*k] = ground_p_t - fall_t
+  let ground[2*k+1] = ground_n_t - fall_t
 
   * held top plates a quarter clock into hold, on the second sample of each level
   if k % 2 = 1
@@ -128,14 +149,26 @@ while i < 5
   let dp = 1e9*delay[4*i+2]
   let dn = 1e9*delay[4*i+3]
   echo "vinp $&lp V: pedestal p $&pp mV, n $&pn mV, differential $&pd mV, opening p $&dp ns, n $&dn ns"
+  let cp = 1e9*conduct[4*i+2]
+  let rp = 1e9*release[4*i+2]
+  let gp = 1e9*ground[4*i+2]
+  echo "vinp $&lp V, switch p: gate past threshold $&cp ns and bottom plate released $&rp ns after track rises, bottom plate grounded $&gp ns after track falls"
   let i = i + 1
 end
 
 let opening_delay_ns = 1e9*vecmax(delay)
+let conduct_delay_ns = 1e9*vecmax(conduct)
+let release_delay_ns = 1e9*vecmax(release)
+let release_margin_ns = 1e9*vecmin(release - conduct)
+let ground_delay_ns = 1e9*vecmax(ground)
 let single_deviation_lsb = max(vecmax(abs(residual_p)), vecmax(abs(residual_n)))/lsb
 let odd_deviation_lsb = vecmax(abs(residual_d))/lsb
 echo "switch_threshold_v = $&vth"
+echo "conduct_delay_ns = $&conduct_delay_ns"
+echo "release_delay_ns = $&release_delay_ns"
+echo "release_margin_ns = $&release_margin_ns"
 echo "opening_delay_ns = $&opening_delay_ns"
+echo "ground_delay_ns = $&ground_delay_ns"
 echo "single_deviation_lsb = $&single_deviation_lsb"
 echo "odd_deviation_lsb = $&odd_deviation_lsb"
 .endc
