@@ -27,7 +27,7 @@ XMG boost control gate boost sg13_hv_pmos w=4u l=0.4u ng=1 $ gate rise within a 
 XMI vin gate bottom vss sg13_hv_nmos w=4u l=0.45u ng=1 $ sees the boosted gate, so thick oxide
 XMX boost gate control boost sg13_hv_pmos w=0.5u l=0.4u ng=1 $ holds control high during hold, overpowered by XMT at the start of tracking
 XMT control track bottom vss sg13_hv_nmos w=1u l=0.45u ng=1 $ starts tracking; control is boosted while track is low, so thick oxide
-XMF control gate bottom vss sg13_hv_nmos w=0.5u l=1u ng=1 $ passes the full input to control, so XMG sees vdd at most
+XMF control gate bottom vss sg13_hv_nmos w=0.5u l=1u ng=1 $ passes the full input to control; long, so the kick at hold overcomes it
 
 * control kick
 * No ground-referenced device can pull control up to the boosted level, so the rising edge of
