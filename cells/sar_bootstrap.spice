@@ -21,6 +21,7 @@ XMC boost gate vdd boost sg13_hv_pmos w=3u l=0.4u ng=1 $ recharges the boost cap
 XMLP gate_low gate vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ sees the boosted gate, so thick oxide
 XMLN gate_low gate vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ sees the boosted gate, so thick oxide
 XMB bottom gate_low vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ holds the bottom plate against the charge that the gate takes at track start
+XCBB bottom vss cap_cmim w=10u l=10u $ 150 fF holds the bottom plate above -0.3 V against the falling gate's kick at hold, since the kit's MIM model gives XCB no bottom-plate parasitic
 
 * boost connection while tracking
 XMG boost control gate boost sg13_hv_pmos w=4u l=0.4u ng=1 $ gate rise within a few ns
