@@ -37,8 +37,9 @@ echo > levels.txt
 set lowest = 1e9
 set slowest = 1e12
 set widest = 0
+set tightest = 1e9
 set failed = 0
-foreach level 0.5 0.25 0
+foreach level 0.6 0.5 0.25 0
   alter vcm dc = $level
 
   * regeneration time constant from the growth of the latch's differential between 20 and 200 mV,
@@ -63,6 +64,8 @@ foreach level 0.5 0.25 0
   set ibias = $&i(vddb)
   set ipreamp = $&i(vddp)
   set supply = $&v(vddp)
+  let headroom = v(vddp) - v(xpreamp.tail)
+  set headroom = $&headroom
   if $level eq 0.5
     set ibias_nominal = $ibias
     set ipreamp_nominal = $ipreamp
@@ -89,7 +92,7 @@ foreach level 0.5 0.25 0
   echo "$index $level $gain $bandwidth" >> levels.txt
   let pole_mhz = $pole/1e6
   let tau_ps = $tau*1e12
-  echo "input common mode $level V, gain $gain, pole $&pole_mhz MHz, latch tau $&tau_ps ps"
+  echo "input common mode $level V, gain $gain, pole $&pole_mhz MHz, latch tau $&tau_ps ps, tail headroom $headroom V"
   let index = $index + 1
   set index = $&index
 
@@ -101,6 +104,9 @@ foreach level 0.5 0.25 0
   end
   if $bandwidth gt $widest
     set widest = $bandwidth
+  end
+  if $headroom lt $tightest
+    set tightest = $headroom
   end
 end
 
@@ -114,6 +120,7 @@ if $failed eq 0
   echo "power_uw = $&power_uw"
   echo "pole_mhz = $&pole_mhz"
   echo "regeneration_ghz = $&regeneration_ghz"
+  echo "headroom_v = $tightest"
 end
 .endc
 .end
