@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 BUILD := build
 COSIM := $(BUILD)/cosim
 
-.PHONY: all gmid cosim rtl-test rtl-reset pytest signoff test run hold-droop switch-ron clean
+.PHONY: all gmid cosim rtl-test rtl-reset pytest signoff test run hold-droop switch-ron comparator-offset-spread clean
 
 all: cosim gmid
 
@@ -45,6 +45,10 @@ hold-droop:
 # on-resistance of the sampling switch at 0, 0.5 and 1.0 V input at the slowest corner
 switch-ron:
 	$(PYTHON) -m sapmon.spice benches/switch_ron.sp --corner ss_cold --folder $(BUILD)/switch_ron
+
+# comparator thresholds on 50 mismatch seeds at tt, one run at a time (about 50 minutes)
+comparator-offset-spread:
+	$(PYTHON) -m sapmon.offset_spread --corner tt --seeds 50 --folder $(BUILD)/comparator_offset_spread
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -8,10 +8,10 @@ comparator threshold by bisection at input common modes 0.6, 0.5, 0.25 and 0 V
 vdd vdd 0 dc {vdd}
 
 * clock and track from logic cells with 100 ps source edges
-* track falls at 2 ns and the latch fires 150 ns later, nine preamplifier time constants
-vclkin clkin 0 pwl(0 {vdd} 150n {vdd} 150.1n 0)
+* track is low from the operating point on, so the preamplifier has settled when the latch fires at 1 ns
+vclkin clkin 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xclkbuf clk clkin vdd 0 sg13g2_buf_1
-vtrackin trackin 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+vtrackin trackin 0 dc 0
 xtrackbuf track trackin vdd 0 sg13g2_buf_1
 
 * dac top plates, 3.24 pF of cap_cmim a side from the bottom plates, dc path through 1 MOhm
@@ -29,12 +29,16 @@ xcomp topp topn clk track vbias dout vdd 0 sar_comparator
 xload doutb dout vdd 0 sg13g2_inv_1
 cwire dout 0 5f
 
+* the operating point leaves the output sr latch midway, so it is held at dout low, as after
+* a low decision, until the transient starts
+.ic v(xcomp.xlatch.q1)={vdd} v(xcomp.xlatch.qb)=0
+
 .option method=gear
 .control
 set failed = 0
 set worst = 0
-set lowest = 1
-set highest = -1
+set lowest = 1e9
+set highest = -1e9
 foreach level 0.6 0.5 0.25 0
   if $level eq 0.6
     set name = threshold_600_mv
@@ -60,9 +64,10 @@ foreach level 0.6 0.5 0.25 0
     set middle = $&middle
     alter vinp dc = $&plus
     alter vinn dc = $&minus
+    * steps of 0.1 ns let the latch resolve 2 mV inputs the wrong way, 5 ps agree with 2 ps
     save v(dout) v(vdd)
-    tran 0.1n 170n
-    meas tran decision find v(dout) at=168n > /dev/null
+    tran 5p 10n
+    meas tran decision find v(dout) at=9n > /dev/null
     let supply = v(vdd)[0]
     if decision gt 0.7*supply
       set high = $middle
