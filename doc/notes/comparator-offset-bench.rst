@@ -51,3 +51,27 @@ one 0.31 mV above, so the comparator leans towards the opposite of its previous 
 about 0.62 mV (0.32 LSB) in all. The model's comparator must carry this offset as a function
 of the previous decision. The 0.5 to 1 mV offset at 0 V common mode of the first cut did not
 appear in these runs, where the thresholds change by at most 0.06 mV across common mode.
+
+Spread over mismatch seeds
+--------------------------
+
+`make comparator-offset-spread` runs the bench at tt on seeds 1 to 50, one ngspice run at a
+time through sapmon.spice, and prints the mean and standard deviation of each figure. A run
+takes 70 to 100 s on a shared machine, so the whole target takes one to one and a half hours.
+The first run of the target was stopped after ten seeds, with these figures (schematic,
+seeds 1 to 10):
+
+==================  ========  ==================
+Figure              Mean      Standard deviation
+==================  ========  ==================
+threshold_600_mv    -0.391    2.549
+threshold_500_mv    -0.388    2.530
+threshold_250_mv    -0.383    2.508
+threshold_000_mv    -0.389    2.528
+offset_mv           1.707     1.851
+offset_change_mv    0.032     0.028
+==================  ========  ==================
+
+The largest threshold was -6.38 mV (seed 5). With a standard deviation near 2.5 mV the
++-8 mV window is about 3.2 sigma wide, so a seed outside it is likely once in some twelve
+runs of 50 seeds. The driver then reports the other seeds and exits with an error.
