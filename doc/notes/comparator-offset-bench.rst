@@ -73,5 +73,5 @@ offset_change_mv    0.032     0.028
 ==================  ========  ==================
 
 The largest threshold was -6.38 mV (seed 5). With a standard deviation near 2.5 mV the
-+-8 mV window is about 3.2 sigma wide, so a seed outside it is likely once in some twelve
-runs of 50 seeds. The driver then reports the other seeds and exits with an error.
++-8 mV window reaches about 3.2 sigma, so about one run of 50 seeds in fifteen will have a
+seed outside it. The driver then reports the other seeds and exits with an error.
