@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 BUILD := build
 COSIM := $(BUILD)/cosim
 
-.PHONY: all gmid cosim gds extract layout-png rtl-test rtl-reset pytest signoff test run hold-droop switch-ron crossings clean
+.PHONY: all gmid cosim gds extract layout-png rtl-test rtl-reset pytest signoff test run hold-droop switch-ron crossings comparator-offset-spread clean
 
 all: cosim gmid
 
@@ -55,6 +55,10 @@ extract: gds
 
 layout-png: gds
 	$(PYTHON) layout/plot.py $(BUILD)/gds/sar_dac.gds doc/figures/sar_dac_layout.png
+
+# comparator thresholds on 50 mismatch seeds at tt, one run at a time (about 50 minutes)
+comparator-offset-spread:
+	$(PYTHON) -m sapmon.offset_spread --corner tt --seeds 50 --folder $(BUILD)/comparator_offset_spread
 
 pytest:
 	$(PYTHON) -m pytest -q tests
