@@ -93,3 +93,12 @@ def test_comparator_fails_on_a_garbled_level_table(tmp_path):
     (tmp_path / "levels.txt").write_text("0 0.5 2\n")
     with pytest.raises(ValueError):
         noise.comparator(tmp_path)
+
+
+def test_comparator_cuts_the_band_below_the_end_of_the_spectrum(tmp_path, capsys):
+    frequency = np.linspace(0, 4e6, 41)
+    np.savetxt(tmp_path / "spectrum_0", np.column_stack([frequency, np.full(41, 2e-6)]))
+    (tmp_path / "levels.txt").write_text("0 0.5 4 1e6\n")
+    noise.comparator(tmp_path)
+    expected = 2e-6 * 1e3 / 4 * 1e3
+    assert spice.parse_figures(capsys.readouterr().out)["noise_mv"] == pytest.approx(expected, rel=1e-6)
