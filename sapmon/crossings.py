@@ -10,20 +10,23 @@ from pathlib import Path
 from sapmon import spice
 
 CROSSINGS = {
-    "slow, cold": {"process": "ss", "vdd": 1.08, "temp": 0, "res": "wcs", "cap": "wcs"},
-    "slow, hot": {"process": "ss", "vdd": 1.08, "temp": 85, "res": "wcs", "cap": "wcs"},
-    "fast, hot, low supply": {"process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs"},
-    "fast, cold, high supply": {"process": "ff", "vdd": 1.32, "temp": 0, "res": "bcs", "cap": "bcs"},
-    "slow devices, fast passives": {"process": "ss", "vdd": 1.08, "temp": 0, "res": "bcs", "cap": "bcs"},
-    "fast devices, slow passives": {"process": "ff", "vdd": 1.32, "temp": 85, "res": "wcs", "cap": "wcs"},
+    "ss_cold": {"process": "ss", "vdd": 1.08, "temp": 0, "res": "wcs", "cap": "wcs"},
+    "ss_hot": {"process": "ss", "vdd": 1.08, "temp": 85, "res": "wcs", "cap": "wcs"},
+    "ff_hot_low": {"process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs"},
+    "ff_cold_high": {"process": "ff", "vdd": 1.32, "temp": 0, "res": "bcs", "cap": "bcs"},
+    "ss_fast_passives": {"process": "ss", "vdd": 1.08, "temp": 0, "res": "bcs", "cap": "bcs"},
+    "ff_slow_passives": {"process": "ff", "vdd": 1.32, "temp": 85, "res": "wcs", "cap": "wcs"},
 }
 
 # bench, its post command (run in the run folder's parent), and the figures tabulated with their limits
 BENCHES = [
     ("settling", None, [("error_lsb", None, 0.25)]),
+    ("switch_stress", None, [("thin_oxide_max_v", None, 1.65), ("lowest_node_v", -0.3, None)]),
+    ("pedestal", None, [("odd_deviation_lsb", None, 0.25), ("opening_delay_ns", None, None)]),
     ("hold_droop", None, [("droop_lsb", None, 0.25)]),
     ("switch_ron", None, [("worst_ron_kohm", None, None)]),
-    ("comparator_noise", "sapmon.noise", [("noise_mv", None, 0.5), ("gain", 3.0, None), ("bias_ua", None, None)]),
+    ("comparator_noise", "sapmon.noise", [("noise_mv", None, 0.5), ("gain", 3.0, None)]),
+    ("bias_startup", None, [("startup_ua", 0.2, None), ("bias_ua", None, None)]),
 ]
 
 
@@ -57,25 +60,25 @@ def verdict(value, low, high):
 
 
 def table(results):
-    """reStructuredText table: one row a crossing, one column a figure."""
-    columns = [(bench, name, low, high) for bench, _, figures in BENCHES for name, low, high in figures]
-    header = ["Crossing"] + [f"{bench}.{name}" for bench, name, _, _ in columns]
+    """reStructuredText table: one row a figure, one column a crossing."""
+    header = ["Figure", "Limit"] + list(CROSSINGS)
     rows = []
-    for crossing in CROSSINGS:
-        row = [crossing]
-        for bench, name, low, high in columns:
-            value = results.get((bench, crossing), {}).get(name)
-            note = verdict(value, low, high)
-            text = "failed" if (bench, crossing) not in results else (f"{value:.4g}" if value is not None else "")
-            row.append(f"{text} {note}".strip())
-        rows.append(row)
-    limits = ["limit"] + [" ".join(filter(None, [f">= {low:g}" if low is not None else "",
-                                                  f"<= {high:g}" if high is not None else ""])) or "printed"
-                          for _, _, low, high in columns]
-    widths = [max(len(line[index]) for line in [header, limits] + rows) for index in range(len(header))]
+    for bench, _, figures in BENCHES:
+        for name, low, high in figures:
+            limit = " ".join(filter(None, [f">= {low:g}" if low is not None else "",
+                                           f"<= {high:g}" if high is not None else ""])) or "printed"
+            row = [f"{bench}.{name}", limit]
+            for crossing in CROSSINGS:
+                if (bench, crossing) not in results:
+                    row.append("failed")
+                    continue
+                value = results[(bench, crossing)].get(name)
+                row.append(f"{value:.4g} {verdict(value, low, high)}".strip() if value is not None else "missing")
+            rows.append(row)
+    widths = [max(len(line[index]) for line in [header] + rows) for index in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    for line in [limits] + rows:
+    for line in rows:
         lines.append("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip())
     lines.append(rule)
     return "\n".join(lines)
@@ -91,8 +94,8 @@ def main(argv=None):
     jobs = {}
     with ThreadPoolExecutor(args.workers) as pool:
         for bench, post, _ in BENCHES:
-            for index, crossing in enumerate(CROSSINGS):
-                folder = Path(args.folder) / bench / f"crossing{index}"
+            for crossing in CROSSINGS:
+                folder = Path(args.folder) / bench / crossing
                 jobs[(bench, crossing)] = pool.submit(run_one, bench, post, crossing, folder)
     results, failures = {}, []
     for key, job in jobs.items():
