@@ -12,14 +12,21 @@ XMR2 dp clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; reset switch
 XMR3 on clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; reset switch
 XMR4 op clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; reset switch
 
-XMA1 q1 op vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; nor sr latch, minimum size
-XMA2 q1 qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; nor pull-down
-XMA3 a1 op vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; nor series pmos, twice the nmos
-XMA4 q1 qb a1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; nor series pmos
-XMB1 qb on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; nor pull-down, matches the other half
-XMB2 qb q1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; nor pull-down
-XMB3 b1 on vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; nor series pmos
-XMB4 qb q1 b1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; nor series pmos
+* The regeneration nodes see only these inverters, which every reset returns to the same
+* state, so the held decision cannot load op and on unequally and shift the next threshold.
+XMI1 opb op vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; buffer of op, minimum size
+XMI2 opb op vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; buffer pmos
+XMI3 onb on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; buffer of on, matches XMI1
+XMI4 onb on vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; buffer pmos
+
+XMA1 q1 onb a1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; nand sr latch, series nmos twice the minimum
+XMA2 a1 qb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; nand series nmos
+XMA3 q1 onb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; nand pull-up
+XMA4 q1 qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; nand pull-up
+XMB1 qb opb b1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; nand series nmos, matches the other half
+XMB2 b1 q1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; nand series nmos
+XMB3 qb opb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; nand pull-up
+XMB4 qb q1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; nand pull-up
 
 XMC1 outp q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; output inverter, drives a logic input and wire
 XMC2 outp q1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; output inverter pmos
