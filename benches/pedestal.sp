@@ -26,16 +26,18 @@ vtrack track_in 0 pulse(0 {vdd} {first} {edge} {edge} {tclk-edge} {period})
 xtrack_buffer track track_in vdd 0 sg13g2_buf_2
 xlow_buffer low 0 vdd 0 sg13g2_buf_2
 
-* vinp at 0, 0.25, 0.5, 0.75 and 1.0 V and vinn mirrored about 0.5 V, each level sampled
-* twice so that the measured sample follows one at the same level
+* both inputs at 0, 0.25, 0.5, 0.75 and 1.0 V, each level sampled twice so that the measured
+* sample follows one at the same level. Equal inputs keep the preamplifier balanced, so its
+* outputs put no Miller charge on the held plates and the pedestal is the switch's alone; a
+* differential input is then built from one side's level and the other side's mirror level.
 .param s1={first+period+2.5*tclk}
 .param s2={s1+2*period}
 .param s3={s2+2*period}
 .param s4={s3+2*period}
 vsource_p src_p 0 pwl(0 0 {s1} 0 {s1+edge} 0.25 {s2} 0.25 {s2+edge} 0.5 {s3} 0.5 {s3+edge} 0.75
 + {s4} 0.75 {s4+edge} 1.0)
-vsource_n src_n 0 pwl(0 1.0 {s1} 1.0 {s1+edge} 0.75 {s2} 0.75 {s2+edge} 0.5 {s3} 0.5 {s3+edge} 0.25
-+ {s4} 0.25 {s4+edge} 0)
+vsource_n src_n 0 pwl(0 0 {s1} 0 {s1+edge} 0.25 {s2} 0.25 {s2+edge} 0.5 {s3} 0.5 {s3+edge} 0.75
++ {s4} 0.75 {s4+edge} 1.0)
 rsource_p src_p vinp 10k
 rsource_n src_n vinn 10k
 
@@ -120,17 +122,23 @@ end
 * pedestals and their deviation from the best straight line
 let lsb = 2/1024
 let pedestal_p = held_p - level
-let pedestal_n = held_n - (1 - level)
+let pedestal_n = held_n - level
 let xm = mean(level)
 let ym = mean(pedestal_p)
 let slope = mean((level - xm)*(pedestal_p - ym))/mean((level - xm)*(level - xm))
 let residual_p = pedestal_p - ym - slope*(level - xm)
 let ym = mean(pedestal_n)
-let slope = mean(((1 - level) - xm)*(pedestal_n - ym))/mean(((1 - level) - xm)*((1 - level) - xm))
-let residual_n = pedestal_n - ym - slope*((1 - level) - xm)
+let slope = mean((level - xm)*(pedestal_n - ym))/mean((level - xm)*(level - xm))
+let residual_n = pedestal_n - ym - slope*(level - xm)
 
+* differential input 2 level - 1: P at level i, N at level 4 - i
 let differential = 2*level - 1
-let pedestal_d = (held_p - held_n) - differential
+let pedestal_d = vector(5)
+let i = 0
+while i < 5
+  let pedestal_d[i] = pedestal_p[i] - pedestal_n[4 - i]
+  let i = i + 1
+end
 let odd = vector(5)
 let i = 0
 while i < 5
