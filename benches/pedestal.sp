@@ -16,8 +16,9 @@ vreference vref_ext 0 {vref}
 rreference vref_ext vref 5
 creference vref 0 1n
 
-* clock from a 100 ohm source into a stdcell clock buffer
-vclock clk_ext 0 pulse(0 {vdd} {tclk/4} {edge} {edge} {tclk/2-edge} {tclk})
+* clock held high through its buffer, so the latch stays in reset: with equal inputs every
+* decision would be metastable and stall the transient, and no decision bears on the pedestal
+vclock clk_ext 0 {vdd}
 rclock clk_ext clk_pad 100
 xclock clk clk_pad vdd 0 sg13g2_buf_4
 
