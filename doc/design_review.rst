@@ -72,3 +72,80 @@ The plan of the converter was reviewed before design work began, by reading the 
      - serious
      - Already handled: the shift register is enabled by code_load and idle alone.
      - logic bench case that loads with test_mode low after normal conversions; the test_mode tester does the same on transistors; planted fault shift_needs_test_mode
+
+Review of the first-cut converter
+---------------------------------
+
+The first-cut converter (every block as transistors, the DAC as a schematic with estimated wire loads) was reviewed by reading its cells, benches, measurement code and documents, and by running its block benches at the crossings of the ranges and a few decks written for the purpose (terminal voltages of the sampling switch, pedestal against input, switch-opening delay). The eight findings are listed below. Figures in the fix column are schematic runs with the DAC array as extracted, through ``signoff sim`` on 2026-12-25, unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - D1
+     - At track start XMB released the boost capacitor's bottom plate before XMI tied it to the input, so the bottom plate and control fell to -0.57 V for about 100 ps, and the thin-oxide XMT saw 1.77 V gate to source at tt and 1.90 V at ff, 1.32 V, 0 C.
+     - serious
+     - XMB follows the switch gate through a thick-oxide inverter, so the bottom plate is released only after the gate has risen and XMI conducts. The devices that see the boost node while the gate falls (XMC, XMG, XMX, XMT) are thick oxide, and a 150 fF MIM holds the bottom plate. The largest thin-oxide voltage is 1.36 V and the lowest node -0.17 V over the three corners.
+     - own rows switch_stress_oxide (at most 1.65 V) and switch_stress_lowest (at least -0.3 V) at every corner; make crossings
+   * - D2
+     - At hold XMB grounded the bottom plate while the gate was boosted and XMI conducted, so the vin pin dipped to -0.12 V and the switch opened 2.2 ns after track fell at 0 V input (4.6 ns at ss_cold) against 0.1 to 0.3 ns at 1.0 V. The held pedestal had an odd part of 0.5 to 0.9 LSB that changed sign across corners.
+     - serious
+     - The rising trackb kicks control up through a 96 fF MIM, which turns XMG off while XMD discharges the gate, and the bottom plate is grounded only once the gate is low. The switch opens 0.18 to 0.27 ns after track falls at every input level, and the odd part of the pedestal is at most 0.04 LSB over the three corners. The pedestal bench holds both inputs equal, since the preamplifier's Miller charge at a large differential input is not a sampling error (note on the pedestal bench).
+     - own row pedestal_odd (at most 0.25 LSB) at every corner, with the opening delay printed; own row sine_corners
+   * - D3
+     - The sine read 58.4 dB at tt with noiseless devices, 2.4 dB above the limit, and ran at tt only.
+     - serious
+     - The distortion of D2 is removed, and the sine runs at every corner. Its harmonics are printed, and the datasheet names what limits the figure.
+     - locked row conversion_typical at tt; own row sine_corners (at least 56 dB) at ss_cold and ff_hot
+   * - D4
+     - The bias was (vdd - Vsg)/R with rhigh, so it ran from 0.30 uA (ss_cold) to 0.91 uA (ff_hot) and the preamplifier and bias drew 1.6 to 6.0 uW.
+     - moderate
+     - A constant-gm loop in weak inversion with rppd (current VT ln 8/R) and a start-up circuit, and rppd preamplifier loads, so the gain is a ratio of like resistors. The bias runs from 0.39 uA (ss_cold) to 0.66 uA (ff_hot), and the preamplifier and bias draw 2.1 to 4.5 uW. The loop gain at the operating point is 0.30 to 0.32, below one.
+     - own rows bias_startup (at least 0.2 uA after leaving the zero-current state) and power_corners at every corner; bias current printed by comparator_noise and bias_startup
+   * - D5
+     - At ss and 1.08 V the preamplifier tail had 0.146 V of headroom at 0.5 V input common mode and about 0.06 V at 0.6 V, and the noise bench swept only up to 0.5 V.
+     - moderate
+     - The dc_codes bench measures the highest common mode at a decision: 0.541 V (tt), 0.544 V (ss_cold), 0.534 V (ff_hot). The input pair is two 16 um by 0.5 um devices a side, which gives the tail 0.097 V at 0.6 V and ss_cold, and the noise bench sweeps 0.6, 0.5, 0.25 and 0 V with a lowest gain of 4.65 (ss_cold).
+     - own row comparator_gain (at least 3 over the sweep) at every corner; highest_common_mode_v printed by dc_codes
+   * - D6
+     - benches/hold_droop.sp simulated its own stale copy of the core with a 5 fF stand-in for the comparator.
+     - moderate
+     - The deck drives sapmon_core with sar_comparator through the shared converter bench. make hold-droop reads 0.048 LSB at ff_hot (first-cut switch, schematic DAC); the figure of the present switch is in the crossings note.
+     - make hold-droop; make crossings
+   * - D7
+     - The whole-converter benches were Python-generated text, switch_ron.sp printed only its last figure, and comparator_decision.sp was run by nothing.
+     - minor
+     - sine, dc_codes and power are plain decks on a shared include (benches/converter.inc, benches/logic.inc) with sapmon.records as their post script. matrix and test_mode stay command benches and build on the same include. switch_ron.sp names each figure. comparator_decision.sp and the unused gm/ID table readers are gone.
+     - the benches listed with deck and post in signoff/sapmon.toml; tests of sapmon.records
+   * - D8
+     - The power bench accepted an idle converter; three tests survived a mutant (endpoint-fit sort, the edge at which codes are read, the noise band cut); matrix.py and the bench arithmetic had no tests; the C8 search sat 16 to 22 LSB off its centre; the datasheet placed the code register a clock late; .ci/run missed python3-venv and iverilog; sapmon.spice assumed a kit path; some notes named no run.
+     - serious (power), minor (rest)
+     - The power post script fails below eight conversions or on a zero average. Each mutant now fails a test. tests/test_matrix.py bisects a synthetic tester record and fails on 11 and 13 decisions. The search is centred on the measured step of a unit (266.4/256 LSB). The datasheet, .ci/run, sapmon.spice and the notes are corrected.
+     - tests/test_records.py, tests/test_matrix.py, tests/test_measure.py, tests/test_noise.py, tests/test_spice.py
+
+Review of the changed switch and bias
+-------------------------------------
+
+The new edge sequence of sar_bootstrap and the constant-gm bias with its preamplifier were read by one reviewer who had no part in them, on the cells as drawn and before the whole-converter benches were run on them, with the specification, the first-cut findings and the notes of both changes. The review ran the switch stress deck at three crossings at 1.32 V, a deck of the switch opening against the C5 bottom-plate step at four crossings, the bias loop opened at the NMOS mirror at ten corners and crossings, supply ramps of 10 ns and 1 ms and a dip to 0.45 V, and the preamplifier's tail headroom from 0.5 to 0.65 V common mode at ss, 1.08 V, 0 C. No whole-converter bench and no mismatch seed was run for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - F1
+     - The note on the switch described the cell before the 150 fF bottom-plate capacitor was added: it gave -0.32 V as the lowest node at ss, 1.32 V, 0 C, where the cell reads -0.154 V (and the bottom plate -0.042 V).
+     - minor
+     - The note was brought up to date with the cell and its figures.
+     - doc/notes/bootstrap-edge-sequence.rst; make crossings
+
+Found sound by the review: every thin-oxide device within 1.37 V and no node below -0.19 V at the crossings at 1.32 V; the switch opening 128 to 269 ps after track falls, at least 104 ps before the C5 bottom plate moves; no floating node in the boost path over a long idle; a single crossing of the opened bias loop at every corner and crossing, with a loop gain of 0.30 to 0.32 and the start-up device off; the same settled current after every supply ramp; the tail's headroom of 0.097 V and a gain of 4.65 at 0.6 V common mode (ss, 1.08 V, 0 C, wcs), and a gain above 3 up to 0.65 V.

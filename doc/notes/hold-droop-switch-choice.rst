@@ -17,3 +17,7 @@ Switch                         Droop at ff_hot     Run
 All three meet the budget with margin, so the droop no longer sets the length, and the
 0.6 um length was kept. The width was cut from 72 um for the reasons in the notes on the
 switch's memory and on the sine's third harmonic.
+
+The figures above are from the first deck, which held a copy of the core with a 5 fF stand-in
+for the comparator. The deck now runs on sapmon_core (note on the hold-droop bench), where
+the 4.5 um switch reads 0.048 LSB (first-cut switch) and 0.055 LSB (present switch).
