@@ -25,8 +25,8 @@ ff_hot with the array as extracted, and make crossings runs it at the crossings.
 =====================================  ===========  =====================================
 Switch and array                       Droop        Run
 =====================================  ===========  =====================================
-first cut, schematic DAC                0.048 LSB   make hold-droop, ff_hot
-present switch, extracted array          0.055 LSB   make hold-droop, ff_hot
+first cut, schematic DAC               0.048 LSB    make hold-droop, ff_hot
+present switch, extracted array        0.055 LSB    make hold-droop, ff_hot
 =====================================  ===========  =====================================
 
 Both meet the budget of 0.25 LSB. The figures at the crossings are in the crossings note.
