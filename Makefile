@@ -57,7 +57,7 @@ layout-png: gds
 	$(PYTHON) layout/plot.py $(BUILD)/gds/sar_dac.gds doc/figures/sar_dac_layout.png
 
 # comparator thresholds on 50 mismatch seeds at tt, one run at a time (about 50 minutes)
-comparator-offset-spread:
+comparator-offset-spread: extract
 	$(PYTHON) -m sapmon.offset_spread --corner tt --seeds 50 --folder $(BUILD)/comparator_offset_spread
 
 pytest:
