@@ -126,9 +126,10 @@ NOTE = """Crossings of the ranges
 =======================
 
 The shortest bench of each block was run at the crossings of supply, temperature and process
-that the specification's ranges allow, on the schematic, by make crossings on {date}. The table
-is written by that target (sapmon/crossings.py), with "missed" beside a figure outside the limit
-of its row and "failed" where the run did not finish.
+that the specification's ranges allow, by make crossings on {date}. The cells are schematics
+and the DAC array is extracted. This note is written by that target (sapmon/crossings.py),
+with "missed" beside a figure outside the limit of its row and "failed" where the run did not
+finish.
 
 .. list-table::
    :header-rows: 1

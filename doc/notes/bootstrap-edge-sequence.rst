@@ -32,7 +32,9 @@ The gate sense, not a delay, sets step 3 of both edges, so the order holds at ev
 While the gate falls at hold the boost node still sits at the input plus vdd (up to 2.32 V),
 so XMC, XMG and XMX are sg13_hv_pmos, and XMT, whose gate is at track, is sg13_hv_nmos. The
 thin-oxide devices left are the track inverter, XMB and XMD, and none of them sees the boost.
-No device was added on the top plate, which keeps XMS as its only leakage path.
+No device was added on the top plate, which keeps XMS as its only leakage path. A 150 fF
+MIM (XCBB) from the bottom plate to vss holds the bottom plate against the charge that the
+falling gate couples into it at hold (section on the bottom plate at high supply).
 
 Step delays from the pedestal bench (benches/pedestal.sp, schematic), worst over the five input
 levels, measured from the 50% edge of track:
@@ -73,9 +75,11 @@ edge, and the devices that see the boost node while the gate falls are thick oxi
 Figures
 -------
 
-Every figure below is from the schematic with estimated wire loads, through
-``signoff sim signoff/sapmon.toml BENCH --corner CORNER`` with ``--at`` where shown. The
-first-cut figures are from the same benches run on the first-cut cell.
+Every figure below is from ``signoff sim signoff/sapmon.toml BENCH --corner CORNER`` on the
+schematic cells, with ``--at`` where shown. The first-cut figures are from the same benches
+run on the first-cut cell with the DAC as a schematic with estimated wire loads; the figures
+of the present cell are on the DAC array as extracted, and the crossings are in the crossings
+note (make crossings).
 
 Switch stress (benches/switch_stress.sp), largest terminal-pair voltage of a thin-oxide device
 and lowest node voltage in either switch:
@@ -83,44 +87,41 @@ and lowest node voltage in either switch:
 ==========================  =================  =================  ===============  ===============
 Run                         First cut, oxide   First cut, lowest  Oxide            Lowest node
 ==========================  =================  =================  ===============  ===============
-tt                          1.67 V (XMT)       -0.54 V            1.25 V           -0.28 V
-ss_cold                     1.57 V             -0.54 V            1.14 V           -0.26 V
-ff_hot                      1.77 V (XMT)       -0.53 V            1.36 V           -0.27 V
-ff_hot, vdd=1.08            not run            not run            1.13 V           -0.23 V
-ss_cold, vdd=1.32           not run            not run            1.37 V           -0.32 V
-ff_hot, temp=0              not run            not run            1.37 V           -0.30 V
-ss_cold, temp=85            not run            not run            1.13 V           -0.24 V
+tt                          1.67 V (XMT)       -0.54 V            1.24 V           -0.14 V
+ss_cold                     1.57 V             -0.54 V            1.14 V           -0.13 V
+ff_hot                      1.77 V (XMT)       -0.53 V            1.36 V           -0.17 V
+ss_cold, vdd=1.32           not run            not run            1.37 V           -0.15 V
 ==========================  =================  =================  ===============  ===============
 
 Pedestal (benches/pedestal.sp), worst opening delay, and deviation of the held pedestal from
-its best straight line over 0, 0.25, 0.5, 0.75 and 1.0 V a side (1 LSB is 1.953 mV):
+its best straight line over 0, 0.25, 0.5, 0.75 and 1.0 V (1 LSB is 1.953 mV). The first-cut
+deck held the two inputs at mirror levels; the present deck holds them equal (note on the
+pedestal bench).
 
 ====================  ==========  ==========  ==========  ==========  ==========  ==========
-Run                   First cut                           New
+Run                   First cut                           Present cell
 --------------------  ----------------------------------  ----------------------------------
 \                     Delay       One side    Odd part    Delay       One side    Odd part
 ====================  ==========  ==========  ==========  ==========  ==========  ==========
-tt                    1.68 ns     0.31 LSB    0.33 LSB    0.20 ns     0.033 LSB   0.007 LSB
-ss_cold               2.26 ns     0.43 LSB    0.22 LSB    0.27 ns     0.032 LSB   0.001 LSB
-ff_hot                2.13 ns     0.48 LSB    0.60 LSB    0.19 ns     0.022 LSB   0.013 LSB
-ff_hot, vdd=1.08      not run     not run     not run     0.23 ns     0.033 LSB   0.052 LSB
-ss_cold, vdd=1.32     not run     not run     not run     0.18 ns     0.042 LSB   0.015 LSB
-ff_hot, temp=0        not run     not run     not run     0.15 ns     0.051 LSB   0.020 LSB
-ss_cold, temp=85      not run     not run     not run     0.31 ns     0.020 LSB   0.013 LSB
+tt                    1.68 ns     0.31 LSB    0.33 LSB    0.20 ns     0.028 LSB   0.037 LSB
+ss_cold               2.26 ns     0.43 LSB    0.22 LSB    0.27 ns     0.014 LSB   0.007 LSB
+ff_hot                2.13 ns     0.48 LSB    0.60 LSB    0.18 ns     0.030 LSB   0.042 LSB
 ====================  ==========  ==========  ==========  ==========  ==========  ==========
 
-The settling row (benches/settling.sp) reads 0.0023 LSB at tt, 0.0004 LSB at ss_cold and
-0.0007 LSB at ff_hot, against 0.025, 0.019 and 0.064 LSB with the first cut. The
-on-resistance at ss_cold (make switch-ron) is 2.24, 3.75 and 7.10 kohm at 0, 0.5 and 1.0 V,
-since XMS and its gate level are unchanged.
+The settling row (benches/settling.sp) read 0.0023 LSB at tt, 0.0004 LSB at ss_cold and
+0.0007 LSB at ff_hot on the schematic DAC, against 0.025, 0.019 and 0.064 LSB with the first
+cut. The on-resistance at ss_cold (make switch-ron) is 2.24, 3.75 and 7.10 kohm at 0, 0.5 and
+1.0 V, since XMS and its gate level are unchanged.
 
-Open point
-----------
+Bottom plate at high supply
+---------------------------
 
-At ss, 1.32 V, 0 C the lowest node reaches -0.32 V, below the -0.3 V of the stress row, and
-ff, 1.32 V, 0 C reaches -0.298 V. The node is the bottom plate at the hold edge with 0 V input.
-XMG is off by then, but the falling gate couples into the boost node and bottom plate, which
-float together with only junction capacitance to ground (cap_cmim carries no bottom-plate
-parasitic), and XMI, still on at 0 V input, passes part of the dip to the input pin. XMB
-cannot ground the bottom plate earlier without doing so while XMI conducts at inputs just
-above 0 V. The three sign-off corners meet the row.
+Without XCBB the lowest node reached -0.32 V at ss, 1.32 V, 0 C (below the -0.3 V of the
+stress row) and -0.298 V at ff, 1.32 V, 0 C. The node was the bottom plate at the hold edge
+with 0 V input. The falling gate couples into the boost node and bottom plate, which float
+together with only junction capacitance to ground, since cap_cmim carries no bottom-plate
+parasitic, and XMI, still on at 0 V input, passes part of the dip to the input pin. XMB cannot
+ground the bottom plate earlier without doing so while XMI conducts at inputs just above 0 V,
+and a stronger XMC raised the node by only 0.025 V. XCBB divides the coupled charge: with it
+the same run reads -0.154 V, the bottom plate itself -0.042 V, and the lowest node is the vin
+pin. A 37 fF capacitor read -0.20 V there.
