@@ -56,9 +56,9 @@ extract: gds
 layout-png: gds
 	$(PYTHON) layout/plot.py $(BUILD)/gds/sar_dac.gds doc/figures/sar_dac_layout.png
 
-# comparator thresholds on 50 mismatch seeds at tt, one run at a time (about 50 minutes)
+# comparator thresholds on 50 mismatch seeds at tt, three runs side by side
 comparator-offset-spread: extract
-	$(PYTHON) -m sapmon.offset_spread --corner tt --seeds 50 --folder $(BUILD)/comparator_offset_spread
+	$(PYTHON) -m sapmon.offset_spread --corner tt --seeds 50 --workers 3 --folder $(BUILD)/comparator_offset_spread
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -4,6 +4,7 @@ import argparse
 import math
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sapmon import spice
@@ -42,15 +43,19 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
     parser.add_argument("--seeds", type=int, default=50)
     parser.add_argument("--folder", required=True)
+    parser.add_argument("--workers", type=int, default=1, help="ngspice runs side by side, one thread each")
     args = parser.parse_args(argv)
 
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
+    seeds = range(1, args.seeds + 1)
+    with ThreadPoolExecutor(args.workers) as pool:
+        jobs = {seed: pool.submit(seed_run, args.corner, seed, folder / f"seed_{seed}") for seed in seeds}
     rows = []
     failed = []
-    for seed in range(1, args.seeds + 1):
+    for seed, job in jobs.items():
         try:
-            figures = seed_run(args.corner, seed, folder / f"seed_{seed}")
+            figures = job.result()
         except spice.SimulationError as error:
             print(f"seed {seed}: {error}", flush=True)
             failed.append(seed)
