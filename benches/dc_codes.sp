@@ -6,6 +6,10 @@ sapmon dc codes: a conversion after reset, one after 100 us of idle, eight input
 .model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_logic_cosim.so"
 .include $ROOT/benches/logic.inc
 
+* gear integration, since trapezoidal steps stopped on a time step too small at a clock edge
+* near the end of the sine at ss_cold
+.option method=gear
+
 * conversion starts and differential inputs (V); sapmon.records reads them back in this order
 * from the source voltages: after reset, after 120 clocks of idle, the sweep, +-0.995 V
 .param c0={4*tclk} c1={137*tclk} c2={150*tclk} c3={163*tclk} c4={176*tclk} c5={189*tclk}

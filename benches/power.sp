@@ -6,6 +6,10 @@ sapmon power, back-to-back conversions of a slow sine
 .model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_logic_cosim.so"
 .include $ROOT/benches/logic.inc
 
+* gear integration, since trapezoidal steps stopped on a time step too small at a clock edge
+* near the end of the sine at ss_cold
+.option method=gear
+
 * three cycles over eight conversions, +-0.8 V differential
 .param frequency={3/8/(12*tclk)}
 vsource_p src_p 0 sin(0.5 0.4 {frequency} 0 0 0)

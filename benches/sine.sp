@@ -6,6 +6,10 @@ sapmon sine, 64 back-to-back conversions of a near-Nyquist sine at -0.5 dBFS
 .model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_logic_cosim.so"
 .include $ROOT/benches/logic.inc
 
+* gear integration, since trapezoidal steps stopped on a time step too small at a clock edge
+* near the end of the sine at ss_cold
+.option method=gear
+
 * 31 cycles in 64 conversions, coherent
 .param conversions=64 cycles=31
 .param amplitude={10**(-0.5/20)/2}

@@ -43,35 +43,37 @@ tt, seed 2           -1.404    -1.381    -1.346    -1.357    1.404      0.059
 
 The thresholds are in mV of differential input. The seeds are those of `--samples 2`.
 
-The systematic offset depends on the state that the NOR latch holds from the previous
-decision. With the latch set the other way (dout high) the thresholds at tt are +0.314,
-+0.311, +0.311 and +0.311 mV (same deck with the .ic reversed, through `python -m
-sapmon.spice`). After a low decision the threshold lies 0.31 mV below zero and after a high
-one 0.31 mV above, so the comparator leans towards the opposite of its previous decision by
-about 0.62 mV (0.32 LSB) in all. The model's comparator must carry this offset as a function
-of the previous decision. The 0.5 to 1 mV offset at 0 V common mode of the first cut did not
+These runs were made with the first output latch, whose NOR gates loaded the regeneration
+nodes according to the held decision: with the latch set the other way (dout high) the
+thresholds at tt were +0.314, +0.311, +0.311 and +0.311 mV (same deck with the .ic reversed,
+through python -m sapmon.spice). The latch now buffers op and on into a NAND latch, and the
+same pair of runs reads -0.025 and +0.025 mV (note on the latch's decision memory), so the
+nominal thresholds above are that memory, not an offset. The figures of the present latch
+are in the datasheet. The 0.5 to 1 mV offset at 0 V common mode of the first cut did not
 appear in these runs, where the thresholds change by at most 0.06 mV across common mode.
 
 Spread over mismatch seeds
 --------------------------
 
-`make comparator-offset-spread` runs the bench at tt on seeds 1 to 50, one ngspice run at a
-time through sapmon.spice, and prints the mean and standard deviation of each figure. A run
-takes 70 to 100 s on a shared machine, so the whole target takes one to one and a half hours.
-The first run of the target was stopped after ten seeds, with these figures (schematic,
-seeds 1 to 10):
+`make comparator-offset-spread` runs the bench at tt on seeds 1 to 50, three ngspice runs
+side by side through sapmon.spice, and prints the mean and standard deviation of each figure,
+with the table of every seed in build/comparator_offset_spread/thresholds.csv. The run of
+2026-12-25 (present latch, schematic cells, DAC array extracted, about 25 minutes) read:
 
 ==================  ========  ==================
 Figure              Mean      Standard deviation
 ==================  ========  ==================
-threshold_600_mv    -0.391    2.549
-threshold_500_mv    -0.388    2.530
-threshold_250_mv    -0.383    2.508
-threshold_000_mv    -0.389    2.528
-offset_mv           1.707     1.851
-offset_change_mv    0.032     0.028
+threshold_600_mv    -0.721    2.634
+threshold_500_mv    -0.716    2.616
+threshold_250_mv    -0.710    2.592
+threshold_000_mv    -0.715    2.607
+offset_mv           2.112     1.709
+offset_change_mv    0.035     0.028
 ==================  ========  ==================
 
-The largest threshold was -6.38 mV (seed 5). With a standard deviation near 2.5 mV the
-+-8 mV window reaches about 3.2 sigma, so about one run of 50 seeds in fifteen will have a
-seed outside it. The driver then reports the other seeds and exits with an error.
+offset_mv is the largest threshold magnitude of a seed, so its mean is not that of a signed
+offset. The thresholds ran from -7.22 mV (seed 30) to +4.26 mV, and every seed stayed inside
+the +-8 mV window. With a standard deviation near 2.6 mV that window reaches about 3 sigma,
+so a seed outside it is possible on other seeds; the driver then reports the other seeds and
+exits with an error. The input-referred offset of 2.6 mV (1.3 LSB) is within the 4 LSB of the
+untrimmed-offset stretch goal at one sigma, not at three.
