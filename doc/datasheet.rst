@@ -7,9 +7,11 @@ switches the bottom plates monotonically from the reference to ground, and decid
 PMOS-input preamplifier and a StrongARM latch. A test mode applies a code loaded through a
 serial port for one decision, so that a tester can bisect the threshold shift of each capacitor.
 
-Every figure below names its source. Schematic figures are transistor-level ngspice runs of the
-kit's models with estimated wire loads. No part is drawn or extracted yet, and the real-number
-model is not built, so no figure is labelled model or extracted.
+Every figure below names its source. The DAC array is drawn, and every converter bench
+simulates it as Magic extracts it (capacitance only); such figures are labelled extracted.
+The other blocks are transistor-level schematics of the kit's models with estimated wire
+loads, and figures of a block bench without the array are labelled schematic. The real-number
+model is not built, so no figure is labelled model.
 
 Operating conditions
 --------------------
@@ -110,10 +112,28 @@ read -2.04 LSB and +0.40 LSB in the two seeds at tt (stretch goal +-4 LSB).
 
 .. image:: figures/dc_transfer.png
 
+Layout
+------
+
+The array holds 32 x 32 units of cap_cmim, 2.0 x 2.0 um, in cells of 3.5 x 5.2 um inside a
+ring of dummy units, 39,365 um2 in all (sar_dac.area_um2 of the sign-off run). P units lie in
+the north-east and south-west quadrants and N units in the other two, mirrored, so that every
+capacitor's centroid sits at the array's centre (C0 and the terminating unit share one
+mirrored pair of positions). Each row's top plate is one TopMetal1 strip over its own units,
+grounded TopMetal1 lines separate the sides, the bottom plates are Metal5 over a grounded Metal4
+sheet, and the bottom-plate buses run on Metal3 tracks below. A ptap ring surrounds the array.
+The layout is written by layout/sar_dac.py and checked by signoff/sar_dac.toml (KLayout DRC,
+LVS against cells/sar_dac.spice, and the own check of LU.b and the wide-line spacing).
+
+.. image:: figures/sar_dac_layout.png
+
 Design notes
 ------------
 
 There is no feedback amplifier in the converter, so no stability margin applies. The bias is a
-diode-connected PMOS with an rhigh resistor to vss, which has a single operating point and no
-start-up circuit. The notes in doc/notes record each design failure met so far, with its cause
-and fix.
+constant-gm loop whose gain at the operating point is 0.30 to 0.32, below one, so it needs no
+compensation; its zero-current state is left through a start-up device that is off once the
+loop runs, and the bias_startup row holds that at every corner. At every track start the C5 and
+C4 bottom plates, charged to vref, join the input pins and throw them by up to 0.8 V for about
+1 ns, which a source driving the pins must tolerate. The notes in doc/notes record each design
+failure met so far, with its cause and fix.
