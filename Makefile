@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 BUILD := build
 COSIM := $(BUILD)/cosim
 
-.PHONY: all gmid cosim gds extract layout-png rtl-test rtl-reset pytest signoff test run hold-droop switch-ron crossings comparator-offset-spread clean
+.PHONY: all gmid cosim gds extract layout-png rtl-test rtl-reset pytest signoff test run hold-droop switch-ron crossings comparator-offset-spread plots clean
 
 all: cosim gmid
 
@@ -55,6 +55,12 @@ extract: gds
 
 layout-png: gds
 	$(PYTHON) layout/plot.py $(BUILD)/gds/sar_dac.gds doc/figures/sar_dac_layout.png
+
+# datasheet curves from the tt codes of the last sign-off run; LABEL names that run
+plots:
+	test -n "$(LABEL)" || { echo "make plots LABEL='the run that made the codes'" >&2; exit 1; }
+	$(PYTHON) -m sapmon.plots --sine $(BUILD)/signoff/sapmon/spec/sine/tt/codes.txt \
+	  --dc $(BUILD)/signoff/sapmon/spec/dc_codes/tt/codes.txt --label "$(LABEL)"
 
 # comparator thresholds on 50 mismatch seeds at tt, three runs side by side
 comparator-offset-spread: extract

@@ -56,9 +56,10 @@ with the code at the rising edge that opens clock 11, and done is high during cl
 twelve clocks apart, and the switches then also track during clock 11. While idle and in reset
 the switches are open.
 
-The transfer is offset binary. Because the top-plate parasitics attenuate the array, the gain
-is about 491 codes per volt at tt (dc_codes bench, schematic), so full scale lies slightly
-beyond +-1.0 V and the codes at +-1.0 V lie about ten codes inside the ends of the range.
+The transfer is offset binary. The bottom plates of C5 and C4 also sample the input, which
+makes up for the attenuation of the top-plate parasitics: the gain is 496.6 codes per volt at tt
+(dc_codes bench, extracted array, sign-off run in CI of 2026-12-25), so full scale lies slightly
+beyond +-1.0 V (about +-1.03 V) and the codes at +-0.995 V are 18 and 1007.
 
 Test mode
 ---------
@@ -79,34 +80,57 @@ Performance
 -----------
 
 Figures from the sign-off run in CI on 2026-12-25 unless the last column names another run.
-The whole-converter transients carry no device noise, since ngspice's devices are silent in a
-transient.
+"extracted" marks a bench that simulates the drawn array from its extraction; the other blocks
+are schematics in every bench. The whole-converter transients carry no device noise, since
+ngspice's devices are silent in a transient.
 
-======================================  =========  =========  =========  ==============  ==========================
+======================================  =========  =========  =========  ==============  ==============================
 Figure                                  tt         ss_cold    ff_hot     Limit           Source
-======================================  =========  =========  =========  ==============  ==========================
-SNDR, near-Nyquist sine, -0.5 dBFS      58.4 dB                          at least 56 dB  schematic, sine bench
-DC fit error, 8 inputs                  0.71 LSB   0.57 LSB   1.14 LSB   at most 1.5     schematic, dc_codes
-Codes at +-0.995 V off the line         0.10 LSB   0.49 LSB   0.59 LSB   at most 1.5     schematic, dc_codes
-Gain                                    491        487        497                        codes per volt, dc_codes
-First conversion after reset            -0.01 LSB  0.04 LSB   0.56 LSB                   off the line, dc_codes
-Settling after an opposite sample       0.025 LSB  0.019 LSB  0.064 LSB  at most 0.25    schematic, settling
-Comparator noise, input-referred        0.21 mV    0.19 mV    0.27 mV    at most 0.5 mV  schematic estimate
-Preamplifier gain, worst common mode    4.33       4.25       3.77                       schematic, comparator_noise
-Bias current                            0.49 uA    0.30 uA    0.91 uA                    schematic, comparator_noise
-Offset, nominal                         0.16 LSB   0.13 LSB   0.26 LSB                   schematic, matrix
-C8 threshold shift                      266.4 LSB  269.2 LSB  262.9 LSB                  schematic, matrix
-Hold droop over ten clocks                                    0.094 LSB  budget 0.25     schematic, make hold-droop
-Test mode against the direct entries    0.00 LSB                         at most 0.5     schematic DAC, test_mode
-Supply power                            3.46 uW                                          schematic, power
-Reference power                         0.23 uW                                          schematic, power
-======================================  =========  =========  =========  ==============  ==========================
+======================================  =========  =========  =========  ==============  ==============================
+SNDR, near-Nyquist sine, -0.5 dBFS      59.7 dB    60.4 dB    59.8 dB    at least 56 dB  extracted, sine
+Second harmonic                         -74.1 dBc  -83.7 dBc  -83.6 dBc                  extracted, sine
+Third harmonic                          -66.6 dBc  -68.5 dBc  -66.9 dBc                  extracted, sine
+Fifth harmonic                          -74.6 dBc  -73.3 dBc  -72.5 dBc                  extracted, sine
+DC fit error, 8 inputs                  0.56 LSB   0.71 LSB   0.50 LSB   at most 1.5     extracted, dc_codes
+Codes at +-0.995 V off the line         0.41 LSB   0.31 LSB   0.00 LSB   at most 1.5     extracted, dc_codes
+Gain                                    496.6      494.3      500.0                      codes per volt, dc_codes
+First conversion after reset            0.56 LSB   -0.07 LSB  0.50 LSB                   off the line, dc_codes
+Highest comparator common mode          0.543 V    0.544 V    0.542 V                    in a conversion, dc_codes
+Settling after an opposite sample       0.005 LSB  0.010 LSB  0.004 LSB  at most 0.25    extracted, settling
+Thin-oxide terminal pair, largest       1.24 V     1.14 V     1.36 V     at most 1.65 V  extracted, switch_stress
+Lowest node in the switches             -0.14 V    -0.13 V    -0.17 V    at least -0.3   extracted, switch_stress
+Pedestal, odd part off its line         0.037 LSB  0.007 LSB  0.042 LSB  at most 0.25    extracted, pedestal
+Comparator noise, input-referred        0.16 mV    0.15 mV    0.18 mV    at most 0.5 mV  schematic estimate
+Preamplifier gain, worst common mode    4.99       4.65       4.88       at least 3      schematic, comparator_noise
+Bias current after start-up             0.49 uA    0.39 uA    0.66 uA    at least 0.2    schematic, bias_startup
+Comparator threshold, nominal           0.025 mV   0.006 mV   0.045 mV   stretch 7.8 mV  schematic, comparator_offset
+Offset, nominal                         0.09 LSB   0.09 LSB   0.09 LSB                   extracted, matrix
+C8 threshold shift                      263.2 LSB  264.7 LSB  261.3 LSB                  extracted, matrix
+Test mode against the direct entries    0.00 LSB                         at most 0.5     extracted, test_mode
+Supply power                            3.15 uW    2.22 uW    5.03 uW                    extracted, power
+Reference power                         1.43 uW    1.43 uW    1.43 uW                    extracted, power
+Transistor power                        4.59 uW    3.65 uW    6.46 uW    at most 8 uW    extracted, power
+Hold droop over ten clocks                                    0.055 LSB  budget 0.25     extracted, make hold-droop
+======================================  =========  =========  =========  ==============  ==============================
 
-The power row of the specification (under 8 uW) counts the transistors' supply and reference
-power and the logic's power from OpenSTA with the bench's activity. The logic power is not
-computed yet, so the row is open with 3.69 uW of transistor power. The supply figure includes
-the standard-cell buffers that drive the analog blocks and the clock. The offset with mismatch
-read -2.04 LSB and +0.40 LSB in the two seeds at tt (stretch goal +-4 LSB).
+The power row of the specification (under 8 uW at tt) counts the transistors' supply and
+reference power and the logic's power from OpenSTA with the bench's activity. The logic power is
+not computed yet, so that row is open with 4.59 uW of transistor power at tt; the own row
+power_corners holds the transistor power under 8 uW at every corner. The supply figure includes
+the standard-cell buffers that drive the analog blocks and the clock. The reference power is
+mostly the charging of the drawn bottom-plate buses (0.8 to 2.4 pF a net). With mismatch, the
+converter's offset read -1.45 LSB and +1.38 LSB on the two seeds at tt (matrix bench, stretch
+goal +-4 LSB), and the comparator's threshold +0.25 mV and -1.10 mV, changing by at most
+0.05 mV across common mode 0 to 0.6 V (comparator_offset bench). Over
+50 seeds at tt the comparator's threshold had a mean of -0.72 mV and a sigma of 2.63 mV (make
+comparator-offset-spread, recorded in its design note).
+
+What limits the SNDR: at tt the sine fit leaves 0.34 LSB rms. An ideal quantizer of the same
+64 samples at the same amplitude leaves 0.29 LSB rms and reads 61.3 to 62.0 dB over five
+phases of the sine (sapmon.measure.sine_fit on computed codes), and the harmonics of the run
+sum to -65.3 dBc, mostly the third (-66.6 dBc, 0.22 LSB in amplitude). Quantization and the
+third harmonic, which the design note on the switch's turn-off charge traces to the sampling
+switches behind the 10 kohm source, set the figure; the even harmonics stay below -74 dBc.
 
 .. image:: figures/sine.png
 

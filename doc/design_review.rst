@@ -125,7 +125,7 @@ The first-cut converter (every block as transistors, the DAC as a schematic with
    * - D8
      - The power bench accepted an idle converter; three tests survived a mutant (endpoint-fit sort, the edge at which codes are read, the noise band cut); matrix.py and the bench arithmetic had no tests; the C8 search sat 16 to 22 LSB off its centre; the datasheet placed the code register a clock late; .ci/run missed python3-venv and iverilog; sapmon.spice assumed a kit path; some notes named no run.
      - serious (power), minor (rest)
-     - The power post script fails below eight conversions or on a zero average. Each mutant now fails a test. tests/test_matrix.py bisects a synthetic tester record and fails on 11 and 13 decisions. The search is centred on the measured step of a unit (266.4/256 LSB). The datasheet, .ci/run, sapmon.spice and the notes are corrected.
+     - The power post script fails below eight conversions or on a zero average. Each mutant now fails a test. tests/test_matrix.py bisects a synthetic tester record and fails on 11 and 13 decisions. The search is centred on the measured step of a unit (263.2/256 LSB on the extracted array). The datasheet, .ci/run, sapmon.spice and the notes are corrected.
      - tests/test_records.py, tests/test_matrix.py, tests/test_measure.py, tests/test_noise.py, tests/test_spice.py
 
 Review of the changed switch and bias

@@ -18,9 +18,10 @@ WINDOW_LSB = 64
 STEPS = 12
 WEIGHTS = [2**bit for bit in range(8, -1, -1)]
 
-# threshold shift of one unit switched alone, in LSB of input; C8 read 266.4 LSB at tt
-# (matrix bench, schematic), since C5 and C4 scale the held input by the same share as a step
-UNIT_SHIFT_LSB = 266.4 / 256
+# threshold shift of one unit switched alone, in LSB of input; C8 shifted the threshold by
+# 263.2 LSB at tt (matrix bench, extracted array, sign-off run in CI of 2026-12-25), since C5
+# and C4 scale the held input by the same share as a step
+UNIT_SHIFT_LSB = 263.2 / 256
 
 SIDES = ["p", "n"]
 BITS = list(range(8, -1, -1))

@@ -54,8 +54,9 @@ def test_centre_follows_the_measured_unit_shift_and_side():
     assert matrix.centre_lsb("p8") == pytest.approx(256 * UNIT_SHIFT_LSB)
     assert matrix.centre_lsb("n8") == pytest.approx(-256 * UNIT_SHIFT_LSB)
     assert matrix.centre_lsb("p0") == pytest.approx(UNIT_SHIFT_LSB)
-    # the C8 search is centred within a few LSB of the 266.4 LSB it measured
-    assert abs(matrix.centre_lsb("p8") - 266.4) < 1
+    # the C8 search is centred within 1 LSB of the 263.15 LSB shift that the matrix bench
+    # measured on the extracted array at tt
+    assert abs(matrix.centre_lsb("p8") - 263.15) < 1
 
 
 def test_entries_are_shifts_from_the_reset_threshold():

@@ -28,5 +28,7 @@ conversions or on a supply or reference power that is not above zero. New tests 
 outer inputs of the fit in the middle of the list, change the code exactly as done falls, and
 cut a spectrum that runs past the bandwidth. tests/test_matrix.py bisects a synthetic tester
 record of known threshold for three stimuli and fails on records of 11 and 13 decisions. The
-search centre is the measured shift of a unit, 266.4/256 LSB (C8 at tt, matrix bench, first
-cut), so C8 is searched within a few LSB of its threshold.
+search centre is the measured shift of a unit, first 266.4/256 LSB (C8 at tt, matrix bench,
+schematic array) and, once the array was extracted, 263.2/256 LSB (C8 at tt, matrix bench,
+extracted array, sign-off run in CI of 2026-12-25), so C8 is searched within 1 LSB of its
+threshold.

@@ -32,7 +32,41 @@ and LVS, and simulated from its extraction in every converter bench.
 
 ## Results
 
-RESULTS
+All figures below are from the sign-off run in CI of 2026-12-25 (`make test` in a fresh clone,
+`signoff run signoff/sapmon.toml` and `signoff run signoff/sar_dac.toml`), unless a line names
+another run. "Extracted" marks a bench that simulates the DAC array as Magic extracts it from
+the drawn layout (capacitance only); the switches, drivers, comparator and logic buffers are
+schematics with estimated wire loads in every bench. No figure comes from a model yet: the
+real-number model is not built. That run ended SIGNOFF OPEN for the converter (all that failed
+is on the pending list) and SIGNOFF PASS for the drawn array.
+
+| Figure | tt | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|
+| SNDR, near-Nyquist sine, -0.5 dBFS, 64 conversions | 59.7 dB | 60.4 dB | 59.8 dB | at least 56 dB | extracted, sine |
+| DC fit error, 8 inputs | 0.56 LSB | 0.71 LSB | 0.50 LSB | at most 1.5 LSB | extracted, dc_codes |
+| Transistor power (supply and reference) | 4.59 uW | 3.65 uW | 6.46 uW | 8 uW with the logic | extracted, power |
+| Comparator noise, input-referred | 0.16 mV | 0.15 mV | 0.18 mV | at most 0.5 mV | schematic, comparator_noise |
+| Test mode against the direct thresholds | 0.00 LSB | | | at most 0.5 LSB | extracted, test_mode |
+| Converter offset, two mismatch seeds | -1.45, +1.38 LSB | | | stretch +-4 LSB | extracted, matrix |
+
+The drawn array, extracted (signoff/sar_dac.toml, weights bench):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Unit capacitor, P and N | 6.71 fF | 7.31 fF | 6.11 fF |
+| Top plate to everything, P / N | 3594 / 3579 fF | 3900 / 3886 fF | 3287 / 3273 fF |
+| Top-plate parasitic (beyond the capacitors), P / N | 158 / 144 fF | 158 / 144 fF | 158 / 144 fF |
+| C8 against the rest of its side, worse side | 0.021 LSB | 0.020 LSB | 0.024 LSB |
+| Area | 39,365 um2 | | |
+
+One simulated converter clock with the extracted array cost 3.2 to 4.3 s of one core in CI,
+with eight runs sharing the machine (seconds_per_clock of the dc_codes, sine and power runs at
+tt), and 2.4 s in a lone run of the sine at ss_cold (`signoff sim` of 2026-12-25). A full
+conversion is twelve clocks.
+
+The datasheet (doc/datasheet.rst) holds every figure at each corner, and signoff/pending lists
+what is not met or not built: the power row waits for the logic power from OpenSTA, and the
+rows that compare the model with the transistors wait for the model.
 
 ## Getting started
 
@@ -79,6 +113,7 @@ fresh clone.
 | gds | build/gds/sar_dac.gds from layout/sar_dac.py |
 | extract | the array as Magic extracts it, for the design runs below |
 | layout-png | doc/figures/sar_dac_layout.png from the GDS |
+| plots | doc/figures/sine.png and dc_transfer.png from the tt codes of the last `make signoff` (LABEL names the run) |
 | gmid | gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos at tt, ss_cold and ff_hot, in build/gmid |
 | hold-droop | droop of the held input over ten clocks at ff_hot (recorded in doc/notes) |
 | switch-ron | on-resistance of the sampling switch at ss_cold (recorded in doc/notes) |
@@ -88,4 +123,8 @@ fresh clone.
 
 ## Run time
 
-RUNTIME
+`.ci/run` took 5,290 s (88 minutes) in a fresh clone on an otherwise idle machine of 8 cores
+on 2026-12-25, of which `make test` took 5,265 s. The spec check of the converter's sign-off
+took 5,138 s of it: the three sine runs (41 to 46 minutes each, sharing the cores with the
+other benches) started after the matrix bisections and ran last. pytest took 0.6 s, and the
+checks of signoff/sar_dac.toml about 30 s (DRC 16 s).
