@@ -65,7 +65,7 @@ The plan of the converter was reviewed before design work began, by reading the 
    * - C3
      - No bench held the sampled input to 0.25 LSB after one clock of tracking through the 10 kohm source.
      - serious
-     - Held, by another mechanism than the time constant: the first switch kept about 0.8 mV a side of the previous sample in its turn-on charge (0.89 LSB at tt, settling bench, schematic). The switch was cut from 72 um to 4.5 um, and the worst corner reads 0.064 LSB (ff_hot) in the sign-off run of 2026-12-25 (schematic).
+     - Held, by another mechanism than the time constant: the first switch kept about 0.8 mV a side of the previous sample in its turn-on charge (0.89 LSB at tt, settling bench, schematic). The switch was cut from 72 um to 4.5 um, and the worst corner read 0.064 LSB (ff_hot) in the first sign-off run with it (schematic), and 0.010 LSB (ss_cold) with the repaired switch and the extracted array (sign-off run in CI of 2026-12-25).
      - settling row at every corner (benches/settling.sp)
    * - C4
      - A code shifted in while test_mode is low would be lost if the shift register were clocked only in test mode.
@@ -100,7 +100,7 @@ The first-cut converter (every block as transistors, the DAC as a schematic with
    * - D3
      - The sine read 58.4 dB at tt with noiseless devices, 2.4 dB above the limit, and ran at tt only.
      - serious
-     - The distortion of D2 is removed, and the sine runs at every corner. Its harmonics are printed, and the datasheet names what limits the figure.
+     - The distortion of D2 is removed, and the sine runs at every corner: 59.7 dB at tt, 60.4 dB at ss_cold and 59.8 dB at ff_hot (extracted array, sign-off run in CI of 2026-12-25), 0.3 dB short of the 60 dB aim at tt. Its harmonics are printed, and the datasheet's Performance section names what limits the figure: quantization (an ideal quantizer of the same samples reads 61.3 to 62.0 dB) and the third harmonic at -66.6 dBc.
      - locked row conversion_typical at tt; own row sine_corners (at least 56 dB) at ss_cold and ff_hot
    * - D4
      - The bias was (vdd - Vsg)/R with rhigh, so it ran from 0.30 uA (ss_cold) to 0.91 uA (ff_hot) and the preamplifier and bias drew 1.6 to 6.0 uW.
@@ -110,12 +110,12 @@ The first-cut converter (every block as transistors, the DAC as a schematic with
    * - D5
      - At ss and 1.08 V the preamplifier tail had 0.146 V of headroom at 0.5 V input common mode and about 0.06 V at 0.6 V, and the noise bench swept only up to 0.5 V.
      - moderate
-     - The dc_codes bench measures the highest common mode at a decision: 0.541 V (tt), 0.544 V (ss_cold), 0.534 V (ff_hot). The input pair is two 16 um by 0.5 um devices a side, which gives the tail 0.097 V at 0.6 V and ss_cold, and the noise bench sweeps 0.6, 0.5, 0.25 and 0 V with a lowest gain of 4.65 (ss_cold).
+     - The dc_codes bench measures the highest common mode at a decision: 0.543 V (tt), 0.544 V (ss_cold), 0.542 V (ff_hot) (extracted array, sign-off run in CI of 2026-12-25). The input pair is two 16 um by 0.5 um devices a side, which gives the tail 0.097 V at 0.6 V and ss_cold, and the noise bench sweeps 0.6, 0.5, 0.25 and 0 V with a lowest gain of 4.65 (ss_cold).
      - own row comparator_gain (at least 3 over the sweep) at every corner; highest_common_mode_v printed by dc_codes
    * - D6
      - benches/hold_droop.sp simulated its own stale copy of the core with a 5 fF stand-in for the comparator.
      - moderate
-     - The deck drives sapmon_core with sar_comparator through the shared converter bench. make hold-droop reads 0.048 LSB at ff_hot (first-cut switch, schematic DAC); the figure of the present switch is in the crossings note.
+     - The deck drives sapmon_core with sar_comparator through the shared converter bench. make hold-droop read 0.048 LSB at ff_hot (first-cut switch, schematic DAC) and 0.055 LSB with the present switch and the extracted array (note on the hold droop bench).
      - make hold-droop; make crossings
    * - D7
      - The whole-converter benches were Python-generated text, switch_ron.sp printed only its last figure, and comparator_decision.sp was run by nothing.

@@ -22,11 +22,14 @@ third harmonic that scales with the switch width.
 Fix
 ---
 
-The switch was cut to 4.5 um, and the same bench then read 58.4 dB at tt, as it does in the
-sign-off run of 2026-12-25 (schematic). The settling, hold
-droop and on-resistance figures of the narrower switch are in the other notes on the switch.
+The switch was cut to 4.5 um, and the same bench then read 58.4 dB at tt (first sign-off run
+with that switch, schematic array). After the repair of the switch's hold edge, the sign-off
+run in CI of 2026-12-25 read 59.7 dB at tt with the extracted array, with the third harmonic
+at -66.6 dBc still the largest. The settling, hold droop and on-resistance figures of the
+narrower switch are in the other notes on the switch.
 
 This departs from the first-cut target of at most 1 kohm on-resistance at ss_cold. The requirement
 behind that target is settling to 0.25 LSB within one clock through the source, which the
-settling row holds at every corner (0.064 LSB at worst, ff_hot, in the sign-off run of
-2026-12-25).
+settling row holds at every corner (0.064 LSB at worst, ff_hot, in the first sign-off run
+with the 4.5 um switch; 0.010 LSB at worst, ss_cold, with the repaired switch and the extracted
+array in the sign-off run in CI of 2026-12-25).

@@ -59,9 +59,10 @@ The drawn array, extracted (signoff/sar_dac.toml, weights bench):
 | C8 against the rest of its side, worse side | 0.021 LSB | 0.020 LSB | 0.024 LSB |
 | Area | 39,365 um2 | | |
 
-One simulated converter clock with the extracted array cost 3.2 to 4.3 s of one core in CI,
-with eight runs sharing the machine (seconds_per_clock of the dc_codes, sine and power runs at
-tt), and 2.4 s in a lone run of the sine at ss_cold (`signoff sim` of 2026-12-25). A full
+One simulated converter clock with the extracted array cost 2.6 to 3.4 s of one core in CI,
+with up to eight runs sharing the machine (seconds_per_clock of the dc_codes, sine and power
+runs at the three corners), and 2.4 s in a lone run of the sine at ss_cold (`signoff sim` of
+2026-12-25). A full
 conversion is twelve clocks.
 
 The datasheet (doc/datasheet.rst) holds every figure at each corner, and signoff/pending lists
@@ -123,8 +124,8 @@ fresh clone.
 
 ## Run time
 
-`.ci/run` took 5,290 s (88 minutes) in a fresh clone on an otherwise idle machine of 8 cores
-on 2026-12-25, of which `make test` took 5,265 s. The spec check of the converter's sign-off
-took 5,138 s of it: the three sine runs (41 to 46 minutes each, sharing the cores with the
-other benches) started after the matrix bisections and ran last. pytest took 0.6 s, and the
-checks of signoff/sar_dac.toml about 30 s (DRC 16 s).
+`.ci/run` took 3,976 s (66 minutes) in a fresh clone on an otherwise idle machine of 8 cores
+on 2026-12-25, of which `make test` took 3,944 s. The spec check of the converter's sign-off
+took 3,831 s of it: the three sine runs (38 to 39 minutes each, sharing the cores with the
+other benches) started 23 to 26 minutes in, after the runs of the locked rows, and ended last.
+pytest took 0.7 s, and the checks of signoff/sar_dac.toml about 30 s (DRC 13 s).
