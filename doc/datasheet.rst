@@ -151,6 +151,22 @@ LVS against cells/sar_dac.spice, and the own check of LU.b and the wide-line spa
 
 .. image:: figures/sar_dac_layout.png
 
+The extracted array (weights bench of signoff/sar_dac.toml, small-signal, in the sign-off run in
+CI of 2026-12-25; the top plate to everything is the 512 units of a side and the parasitic):
+
+================================================  ===============  ===============  ===============
+Figure, extracted                                 tt               ss_cold          ff_hot
+================================================  ===============  ===============  ===============
+Unit capacitor, P and N                           6.71 fF          7.31 fF          6.11 fF
+Top plate to everything, P / N                    3594 / 3579 fF   3900 / 3886 fF   3287 / 3273 fF
+Top-plate parasitic beyond the capacitors, P / N  158 / 144 fF     158 / 144 fF     158 / 144 fF
+C8 against the rest of its side, worse side       0.021 LSB        0.020 LSB        0.024 LSB
+================================================  ===============  ===============  ===============
+
+One simulated converter clock with the extracted array cost 2.6 to 3.4 s of one core in that
+CI run, with up to eight runs sharing the machine (seconds_per_clock of the dc_codes, sine and
+power runs), and 2.4 s in a lone run of the sine at ss_cold (signoff sim of 2026-12-25).
+
 Design notes
 ------------
 
