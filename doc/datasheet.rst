@@ -171,9 +171,11 @@ Design notes
 ------------
 
 There is no feedback amplifier in the converter, so no stability margin applies. The bias is a
-constant-gm loop whose gain at the operating point is 0.30 to 0.32, below one, so it needs no
-compensation; its zero-current state is left through a start-up device that is off once the
-loop runs, and the bias_startup row holds that at every corner. At every track start the C5 and
-C4 bottom plates, charged to vref, join the input pins and throw them by up to 0.8 V for about
-1 ns, which a source driving the pins must tolerate. The notes in doc/notes record each design
+constant-gm loop whose gain at the operating point is 0.29 to 0.30 over the three corners
+(from the voltage across its resistor in the bias_startup bench, schematic, as the note on the
+constant-gm bias works it out), below one, so it needs no compensation; its zero-current state
+is left through a start-up device that is off once the loop runs, and the bias_startup row
+holds that at every corner. At every track start the C5 and C4 bottom plates, charged to vref,
+join the input pins and throw them by up to 0.8 V for about 1 ns (switch stress deck at tt,
+schematic), which a source driving the pins must tolerate. The notes in doc/notes record each design
 failure met so far, with its cause and fix.

@@ -41,7 +41,7 @@ The plan of the converter was reviewed before design work began, by reading the 
      - The plan's CPU estimates disagreed by a factor of eight between benches, so a matrix run could exceed the sign-off time limit.
      - serious
      - Run time is budgeted in simulated core clocks, with the cost of one clock measured. Twelve frames a stimulus run in one transient with the bisection in a bench-side tester.
-     - run-time table in the README
+     - the Run time section of the README (CI wall time of 2026-12-25, 66 minutes against the aim of 30, listed in signoff/pending) and the cost of one simulated clock in its Results section
    * - R7
      - Integrating the input-referred noise density to the regeneration bandwidth reads 1 to 2 mV, because the density stays flat above the preamplifier's pole.
      - minor
@@ -105,7 +105,7 @@ The first-cut converter (every block as transistors, the DAC as a schematic with
    * - D4
      - The bias was (vdd - Vsg)/R with rhigh, so it ran from 0.30 uA (ss_cold) to 0.91 uA (ff_hot) and the preamplifier and bias drew 1.6 to 6.0 uW.
      - moderate
-     - A constant-gm loop in weak inversion with rppd (current VT ln 8/R) and a start-up circuit, and rppd preamplifier loads, so the gain is a ratio of like resistors. The bias runs from 0.39 uA (ss_cold) to 0.66 uA (ff_hot), and the preamplifier and bias draw 2.1 to 4.5 uW. The loop gain at the operating point is 0.30 to 0.32, below one.
+     - A constant-gm loop in weak inversion with rppd (current VT ln 8/R) and a start-up circuit, and rppd preamplifier loads, so the gain is a ratio of like resistors. The bias runs from 0.39 uA (ss_cold) to 0.66 uA (ff_hot), and the preamplifier and bias draw 2.1 to 4.5 uW over corners and crossings (signoff sim of comparator_noise, schematic, tabled in the note on the constant-gm bias). The loop gain at the operating point is 0.29 to 0.30 from the bias_startup bench (schematic) and 0.30 to 0.32 with the loop opened in the review below, below one.
      - own rows bias_startup (at least 0.2 uA after leaving the zero-current state) and power_corners at every corner; bias current printed by comparator_noise and bias_startup
    * - D5
      - At ss and 1.08 V the preamplifier tail had 0.146 V of headroom at 0.5 V input common mode and about 0.06 V at 0.6 V, and the noise bench swept only up to 0.5 V.

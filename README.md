@@ -129,3 +129,5 @@ on 2026-12-25, of which `make test` took 3,944 s. The spec check of the converte
 took 3,831 s of it: the three sine runs (38 to 39 minutes each, sharing the cores with the
 other benches) started 23 to 26 minutes in, after the runs of the locked rows, and ended last.
 pytest took 0.7 s, and the checks of signoff/sar_dac.toml about 30 s (DRC 13 s).
+That is more than twice the 30 minutes that the specification aims at, and the miss is listed
+in signoff/pending (ci_wall_time).
