@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 BUILD := build
 COSIM := $(BUILD)/cosim
 
-.PHONY: all gmid cosim gds extract layout-png rtl-test rtl-reset pytest signoff test run hold-droop switch-ron crossings comparator-offset-spread plots clean
+.PHONY: all model gmid cosim gds extract layout-png logic-bench logic-vcd pytest signoff test run hold-droop switch-ron crossings comparator-offset-spread plots clean
 
 all: cosim gmid
 
@@ -27,16 +27,46 @@ $(COSIM)/sar_port_bench.v: rtl/sar_logic.sv benches/sar_tester.sv benches/sar_po
 
 cosim: $(COSIM)/sar_logic_cosim.so $(COSIM)/sar_tester.so $(COSIM)/sar_port_bench.so
 
-$(BUILD)/rtl/tb_sar_logic: rtl/sar_logic.sv tests/rtl/tb_sar_logic.sv
-	mkdir -p $(BUILD)/rtl
+# the real-number model with its record bench, in Verilator for the long records
+MODEL_SOURCES := rtl/sar_logic.sv model/sapmon_model.sv benches/sar_tester.sv benches/model_bench.sv
+
+$(BUILD)/model/model_bench: $(MODEL_SOURCES)
+	mkdir -p $(BUILD)/model
+	verilator --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style --top-module model_bench \
+	  --Mdir $(BUILD)/model/obj -o model_bench $(MODEL_SOURCES) > $(BUILD)/model/verilator.log 2>&1
+	cp $(BUILD)/model/obj/model_bench $@
+
+$(BUILD)/model/model_bench_icarus: $(MODEL_SOURCES)
+	mkdir -p $(BUILD)/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+$(BUILD)/model/ideal.txt: sapmon/model.py sapmon/parameters.py
+	mkdir -p $(BUILD)/model
+	$(PYTHON) -m sapmon.model $@
+
+model: $(BUILD)/model/model_bench $(BUILD)/model/model_bench_icarus $(BUILD)/model/ideal.txt
+
+# the logic bench around the model, and its replay of the power bench for OpenSTA
+LOGIC := $(BUILD)/logic
+
+$(LOGIC)/logic_bench: rtl/sar_logic.sv model/sapmon_model.sv benches/logic_bench.sv
+	mkdir -p $(LOGIC)
 	iverilog -g2012 -o $@ $^
 
-rtl-test: $(BUILD)/rtl/tb_sar_logic
-	cd $(BUILD)/rtl && vvp -n tb_sar_logic
+# fails when the bench stops short, prints no figures, or counts a failure or an unknown output
+logic-bench: $(LOGIC)/logic_bench $(BUILD)/model/ideal.txt
+	@vvp -n $(LOGIC)/logic_bench +sapmon_parameters=$(BUILD)/model/ideal.txt > $(LOGIC)/logic.log 2>&1; \
+	  status=$$?; cat $(LOGIC)/logic.log; test $$status -eq 0 \
+	  && grep -q '^failures = 0$$' $(LOGIC)/logic.log && grep -q '^reset_unknowns = 0$$' $(LOGIC)/logic.log
 
-# the reset part of the logic bench, as the sign-off figure
-rtl-reset: $(BUILD)/rtl/tb_sar_logic
-	@cd $(BUILD)/rtl && vvp -n tb_sar_logic > reset.log && grep '^reset_unknowns = ' reset.log
+# activity of sar_logic inside the model over the power bench's sequence, scope logic_bench.dut.control
+$(LOGIC)/power.vcd: $(LOGIC)/logic_bench $(BUILD)/model/ideal.txt
+	@vvp -n $< +sapmon_parameters=$(BUILD)/model/ideal.txt +vcd=$@ > $(LOGIC)/power_vcd.log 2>&1; \
+	  status=$$?; cat $(LOGIC)/power_vcd.log; test $$status -eq 0 \
+	  && grep -q '^conversions = 8$$' $(LOGIC)/power_vcd.log && grep -q '^failures = 0$$' $(LOGIC)/power_vcd.log \
+	  || { rm -f $@; exit 1; }
+
+logic-vcd: $(LOGIC)/power.vcd
 
 # droop of the held input over ten clocks at the leakiest corner, against a quarter LSB
 hold-droop: extract
@@ -66,7 +96,7 @@ plots:
 comparator-offset-spread: extract
 	$(PYTHON) -m sapmon.offset_spread --corner tt --seeds 50 --workers 3 --folder $(BUILD)/comparator_offset_spread
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim gds
@@ -75,7 +105,7 @@ signoff: cosim gds
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: pytest rtl-test signoff
+test: pytest logic-bench signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

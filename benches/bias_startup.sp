@@ -16,6 +16,7 @@ xbiasb vbiasb vddbb 0 sar_bias
 xpreampb cmb cmb prepb prenb vbiasb 0 vddpb 0 sar_preamp
 vcmb cmb 0 dc 0.5
 .ic v(vbiasb)={vdd} v(xbiasb.vbn)=0 v(xbiasb.kick)=0
+.option reltol=1e-4
 
 .control
 tran 10n 60u

@@ -33,7 +33,7 @@ cwire dout 0 5f
 * a low decision, until the transient starts
 .ic v(xcomp.xlatch.q1)={vdd} v(xcomp.xlatch.qb)=0
 
-.option method=gear
+.option method=gear reltol=1e-4
 .control
 set failed = 0
 set worst = 0

@@ -6,6 +6,9 @@ vreference vref_ext 0 {vref}
 rreference vref_ext vref 5
 creference vref 0 1n
 
+* the core before every other device, so that its mismatch draws come first in every deck
+xcore vinp vinn track dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 clk dout vref vdd 0 sapmon_core
+
 * clock from a 100 ohm source into a stdcell clock buffer
 .param tclk=833.333n edge=100p
 vclock clk_ext 0 pulse(0 {vdd} {tclk/4} {edge} {edge} {tclk/2-edge} {tclk})
@@ -37,12 +40,11 @@ xdn3_buffer dn3 dn3_l vdd 0 sg13g2_buf_2
 xdn2_buffer dn2 dn2_l vdd 0 sg13g2_buf_2
 xdn1_buffer dn1 dn1_l vdd 0 sg13g2_buf_2
 xdn0_buffer dn0 dn0_l vdd 0 sg13g2_buf_2
-xcore vinp vinn track dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 clk dout vref vdd 0 sapmon_core
 acomparator [dout] [dout_d] to_digital
 
 * input through the source resistance
 rsource_p src_p vinp 10k
 rsource_n src_n vinn 10k
 
-* trapezoidal steps, and 1 Tohm on every node for the operating point, in which the top plates float
-.option reltol=1e-4 rshunt=1e12
+* 1 Tohm on every node for the operating point, in which the top plates float
+.option rshunt=1e12

@@ -1,6 +1,10 @@
 * converter core: switches, array, drivers, comparator and bias
 .subckt sapmon_core vinp vinn track dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 clk dout vref vdd vss
 
+* comparator first, so that a deck of the comparator alone draws its mismatch as the core does
+xbias vbias vdd vss sar_bias
+xcomparator topp topn clk track vbias dout vdd vss sar_comparator
+
 * sampling
 xswitch_p vinp topp track vdd vss sar_bootstrap
 xswitch_n vinn topn track vdd vss sar_bootstrap
@@ -35,7 +39,4 @@ xdrive_n2 dn2 bn2 vref vdd vss sar_driver wn=0.15u wp=0.3u
 xdrive_n1 dn1 bn1 vref vdd vss sar_driver wn=0.15u wp=0.3u
 xdrive_n0 dn0 bn0 vref vdd vss sar_driver wn=0.15u wp=0.3u
 
-* comparator
-xbias vbias vdd vss sar_bias
-xcomparator topp topn clk track vbias dout vdd vss sar_comparator
 .ends sapmon_core

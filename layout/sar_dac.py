@@ -250,8 +250,8 @@ def draw_top_plates(drawing):
 
 
 def draw_top_routes(drawing):
-    # grounded Metal5 under the exits and the runs above the array
-    drawing.rect(METAL5, -BAR, HEIGHT, WIDTH + BAR, HEIGHT + 10.5)
+    # grounded Metal5 under the south exits. The runs above the array are drawn without it,
+    # because Metal5 there would load the lower run, topp, more than topn.
     for x in (WEST_CHANNEL, EAST_CHANNEL):
         drawing.rect(METAL5, x - 2.0, RING_BOTTOM - 1.0, x + 2.0, 0)
 
@@ -261,10 +261,12 @@ def draw_top_routes(drawing):
     drawing.rect(TOPMETAL1, WEST_ROUTE - ROUTE, BOTTOM_ROUTE - ROUTE, WEST_CHANNEL + STRIP, BOTTOM_ROUTE + ROUTE)
     drawing.label(TOPMETAL1, "topp", WEST_ROUTE, BOTTOM_ROUTE)
 
-    # grounded line between the two runs above the array
+    # grounded line between the two runs above the array, tied to the east bar
     drawing.rect(TOPMETAL1, -BAR, HEIGHT + 7.78, WIDTH + BAR, HEIGHT + 9.42)
-    for column in range(0, CELLS, 2):
-        drawing.square(TOPVIA1, column_x(column) + CX, HEIGHT + 8.6, 0.42)
+    drawing.rect(TOPMETAL1, WIDTH, HEIGHT, WIDTH + BAR, HEIGHT + 9.42)
+
+    # west bar raised beside the topn exit as the east bar is beside topp's
+    drawing.rect(TOPMETAL1, -BAR, HEIGHT, 0, HEIGHT + 2.5)
 
     # topn from the north-west exit, across topp on TopMetal2, to the south-east exit
     for y in (HEIGHT + 0.5, HEIGHT + 11.06):
@@ -344,7 +346,7 @@ def build():
     draw_top_routes(drawing)
     draw_buses(drawing)
     draw_ring(drawing)
-    drawing.label(METAL5, "vss", WIDTH / 2, HEIGHT + 5.0)
+    drawing.label(METAL5, "vss", WIDTH / 2, HEIGHT - 1.0)
 
     cell = gdstk.Cell("sar_dac")
     for shapes in drawing.shapes.values():

@@ -94,7 +94,8 @@ module sar_logic (
                 comp_out <= comp;
         end
 
-    // forced code: shift register and the copy applied in a test frame
+    // forced code: shift register and the copy applied in a test frame. A frame taken back to
+    // back keeps the copy, since the one still deciding holds its code on the plates until done.
     logic [17:0] shift, applied;
 
     always_ff @(posedge clk or negedge reset_n)
@@ -106,7 +107,7 @@ module sar_logic (
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)
             applied <= 18'd0;
-        else if (accept && test_mode)
+        else if (accept && test_mode && !test_second)
             applied <= shift;
 
     // The window covers test clocks 1 and 2. The falling-edge register delays the

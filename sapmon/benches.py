@@ -1,11 +1,120 @@
-"""Command benches of the transistor core that bisect across runs: matrix and test_mode."""
+"""Command benches of the converter: the transistor core against the model, and the model's records."""
 
 import argparse
 import sys
+from pathlib import Path
 
-from sapmon import converter, matrix
+import numpy as np
 
-JOBS = {"matrix": matrix.matrix, "test_mode": matrix.test_mode}
+from sapmon import converter, linearity, matrix, measure, model, noise, parameters, records, spice
+from sapmon.converter import LSB, ROOT
+
+DNL_SEEDS = range(1, 9)
+DNL_STEP_LSB = 1 / 20
+DNL_SPAN_V = 1.06
+SINE_SAMPLES = 4096
+SINE_CYCLES = 2039
+SINE_AMPLITUDE_V = 0.944
+
+# the kit's cap_cmim matching, 1 % over the square root of the area in um2, for a 2 x 2 um unit
+UNIT_MISMATCH = 0.01 / 2.0
+
+
+def model_matrix(corner, folder):
+    """Transfer matrix: the model with this corner's and seed's parameters, then the transistors."""
+    folder = Path(folder)
+    measured = parameters.measure(corner, folder / "parameters")
+    model.write(measured, corner, folder / "model.txt")
+    modelled = matrix.entries(model.thresholds(folder / "model.txt", folder))
+
+    thresholds = matrix.each_stimulus(matrix.direct_threshold, corner, folder, converter.STIMULI)
+    for name, value in thresholds.items():
+        print(f"threshold_{name}_lsb = {value:.5f}")
+    print(f"offset_lsb = {thresholds['reset']:.5f}")
+    transistors = matrix.entries(thresholds)
+    for name in converter.STIMULI:
+        print(f"entry {name}: model {modelled[name]:+.4f} LSB, transistors {transistors[name]:+.4f} LSB, "
+              f"error {modelled[name] - transistors[name]:+.4f} LSB")
+    worst, error = linearity.worst_entry_error(modelled, transistors)
+    print(f"worst entry {worst}, model less transistors {error:+.4f} LSB")
+    print(f"worst_error_lsb = {abs(error):.5f}")
+
+
+def dc_codes(corner, folder):
+    """The dc_codes deck on the transistors, then the model's codes for the same eight inputs."""
+    folder = Path(folder)
+    deck = folder / "transistors"
+    spice.run(converter.plain_deck(ROOT / "benches" / "dc_codes.sp", corner), deck)
+    wave = records.read_wave(deck / "wave.txt")
+    figures, record = records.dc_codes(wave, corner.vdd)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"seconds_per_clock = {records.seconds_per_clock(deck, wave):.4g}")
+    np.savetxt(folder / "codes.txt", record, fmt="%.6g")
+
+    measured = parameters.measure(corner, folder / "parameters")
+    model.write(measured, corner, folder / "model.txt")
+    inputs, transistors = record[:, 0], record[:, 1].astype(int)
+    modelled = model.codes(folder / "model.txt", folder, inputs)
+    for index, (value, code, expected) in enumerate(zip(inputs, transistors, modelled)):
+        print(f"input {value:+.4f} V: transistors {code}, model {expected}")
+    sweep = records.DC_SWEEP
+    worst, error = linearity.worst_code_error(modelled[sweep], transistors[sweep])
+    print(f"worst input {inputs[sweep][worst]:+.4f} V, model less transistors {error:+d} LSB")
+    print(f"worst_model_error_lsb = {abs(error)}")
+
+
+def drawn_capacitors(capacitances, seed):
+    """Each capacitor as the sum of its units, every unit drawn from the kit's matching."""
+    generator = np.random.default_rng(seed)
+    drawn = {}
+    for name, value in capacitances.items():
+        units = 2 ** int(name[2:])
+        drawn[name] = value * (1 + UNIT_MISMATCH * generator.standard_normal(units).sum() / units)
+    return drawn
+
+
+def dnl(corner, folder):
+    """DNL of the model over eight draws of the array, each with a comparator drawn at this corner."""
+    folder = Path(folder)
+    measured = parameters.measure(corner, folder / "parameters", offset=False)
+    ramp = np.arange(-DNL_SPAN_V, DNL_SPAN_V, DNL_STEP_LSB * LSB)
+    worst = []
+    for seed in DNL_SEEDS:
+        run = folder / f"seed_{seed}"
+        run.mkdir(parents=True, exist_ok=True)
+        measured["offset"] = parameters.comparator_thresholds(corner, run / "comparator", seed)
+        print(f"seed {seed}, comparator threshold deck: " + ", ".join(
+            f"{level} V {value * 1e3:+.4f} mV" for level, value in zip(parameters.OFFSET_LEVELS, measured["offset"])))
+        model.write(measured, corner, run / "model.txt", capacitors=drawn_capacitors(measured["capacitances"], seed))
+        found = linearity.dnl(model.codes(run / "model.txt", run, ramp))
+        print(f"seed {seed}: worst DNL {found['worst_lsb']:.3f} LSB at code {found['worst_code']}, "
+              f"missing codes {found['missing'] or 'none'}")
+        np.savetxt(run / "dnl.txt", np.nan_to_num(found["dnl"]), fmt="%.5f")
+        worst.append(found["worst_lsb"])
+    print(f"worst_dnl_lsb = {max(worst):.5f}")
+
+
+def sndr(corner, folder):
+    """Near-Nyquist sine through the model with kT/C and comparator noise from this corner's benches."""
+    folder = Path(folder)
+    measured = parameters.measure(corner, folder / "parameters")
+    bench = folder / "comparator_noise"
+    spice.run(converter.plain_deck(ROOT / "benches" / "comparator_noise.sp", corner), bench)
+    print("comparator noise deck:")
+    rms = noise.comparator(bench)
+    model.write(measured, corner, folder / "model.txt", noise=True, seed=1, comparator_noise=rms)
+    index = np.arange(SINE_SAMPLES)
+    inputs = SINE_AMPLITUDE_V * np.sin(2 * np.pi * SINE_CYCLES * index / SINE_SAMPLES + 0.3)
+    codes = model.codes(folder / "model.txt", folder, inputs)
+    np.savetxt(folder / "codes.txt", codes, fmt="%d")
+    fit = measure.sine_fit(codes, SINE_CYCLES)
+    print(f"{SINE_SAMPLES} samples, {SINE_CYCLES} cycles, {SINE_AMPLITUDE_V} V amplitude, "
+          f"fitted amplitude {fit['amplitude']:.2f} codes")
+    print(f"sndr_db = {fit['sndr_db']:.3f}")
+
+
+JOBS = {"matrix": model_matrix, "test_mode": matrix.test_mode, "dc_codes": dc_codes, "dnl": dnl, "sndr": sndr}
 
 
 def main(argv=None):

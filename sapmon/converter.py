@@ -43,7 +43,8 @@ class Corner:
             self.name = os.environ["SIGNOFF_CORNER"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.vref = float(os.environ["SIGNOFF_VREF"])
-            self.header = f".include {os.environ['SIGNOFF_HEADER']}\n"
+            self.temperature = float(os.environ["SIGNOFF_TEMP"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text().rstrip("\n") + "\n"
             self.cells = f".include {os.environ['SIGNOFF_NETLIST']}\n"
             self.seed = os.environ.get("SIGNOFF_SEED") or None
         else:
@@ -51,9 +52,32 @@ class Corner:
             self.name = name
             self.vdd = corner["vdd"]
             self.vref = corner["params"]["vref"]
+            self.temperature = corner["temp"]
             self.seed = seed
             self.header = spice.header(name, seed)
             self.cells = spice.cell_includes()
+
+
+def plain_deck(path, corner):
+    """A bench deck with this corner's models and cells ahead of its body, as sign-off runs a deck."""
+    text = Path(path).read_text().replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", str(spice.kit().parent))
+    title, _, body = text.partition("\n")
+    return f"{title}\n{corner.header}{corner.cells}{body}"
+
+
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch sections and another seed, for comparator draws."""
+    lines = []
+    for line in header.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[0] == ".lib" and not parts[2].startswith("dio_"):
+            line = f"{parts[0]} {parts[1]} {parts[2].removesuffix('_mismatch')}_mismatch"
+        elif parts and parts[0] == ".option":
+            line = " ".join(f"seed={seed}" if part.startswith("seed=") else part for part in parts)
+        lines.append(line)
+    if not any(line.startswith(".option") and f"seed={seed}" in line for line in lines):
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
 
 
 def folder_for(default):
@@ -64,13 +88,13 @@ def nodes(names, suffix=""):
     return " ".join(f"{name}{suffix}" for name in names)
 
 
-def preamble(title, corner):
+def preamble(title, corner, bench=True):
     """Models, cells, the core's levels and the shared converter bench (supplies, clock, bridges, buffered core)."""
     levels = "".join(f".include {ROOT}/cells/{level}.spice\n" for level in LEVELS)
-    return (
-        f"{title}\n{corner.header}{corner.cells}{levels}.include {spice.stdcell_spice()}\n"
-        f".include {ROOT}/benches/converter.inc\n\n"
-    )
+    text = f"{title}\n{corner.header}{corner.cells}{levels}.include {spice.stdcell_spice()}\n"
+    if bench:
+        text += f".include {ROOT}/benches/converter.inc\n"
+    return text + "\n"
 
 
 def constant(name, level, vdd):

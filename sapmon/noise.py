@@ -61,6 +61,7 @@ def comparator(folder):
         worst = max(worst, referred)
     print("estimate only: preamplifier output noise up to the latch regeneration bandwidth over the gain")
     print(f"noise_mv = {worst * 1e3:.6g}")
+    return worst
 
 
 def main(argv=None):
