@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 BUILD := build
 COSIM := $(BUILD)/cosim
 
-.PHONY: all model gmid cosim gds extract layout-png logic-bench logic-vcd pytest signoff test run hold-droop switch-ron crossings comparator-offset-spread plots clean
+.PHONY: all model gmid cosim gds extract layout-png logic-bench logic-vcd pytest signoff test run hold-droop switch-ron crossings comparator-offset-spread plots flow logic-power time-step clean
 
 all: cosim gmid
 
@@ -68,6 +68,21 @@ $(LOGIC)/power.vcd: $(LOGIC)/logic_bench $(BUILD)/model/ideal.txt
 
 logic-vcd: $(LOGIC)/power.vcd
 
+FLOW_FILES := rtl/sar_logic.sv flow/flow.py flow/config.mk flow/sar_logic.sdc flow/make_tracks.tcl flow/fastroute.tcl
+
+# the logic through the stock ORFS flow into build/flow, run again only when its sources change
+$(BUILD)/flow/flow.stamp: $(FLOW_FILES)
+	$(PYTHON) flow/flow.py build --work $(BUILD)/flow
+	touch $@
+
+# worst slack at the slow and fast corners, and routing violations
+flow: $(BUILD)/flow/flow.stamp
+	@$(PYTHON) flow/flow.py report --work $(BUILD)/flow
+
+# logic power at tt of the routed logic over the power bench's sequence
+logic-power: $(BUILD)/flow/flow.stamp $(LOGIC)/power.vcd
+	@$(PYTHON) -m sapmon.logic_power --vcd $(LOGIC)/power.vcd --scope logic_bench/dut/control
+
 # droop of the held input over ten clocks at the leakiest corner, against a quarter LSB
 hold-droop: extract
 	$(PYTHON) -m sapmon.spice benches/hold_droop.sp --corner ff_hot --folder $(BUILD)/hold_droop
@@ -89,8 +104,11 @@ layout-png: gds
 # datasheet curves from the tt codes of the last sign-off run; LABEL names that run
 plots:
 	test -n "$(LABEL)" || { echo "make plots LABEL='the run that made the codes'" >&2; exit 1; }
-	$(PYTHON) -m sapmon.plots --sine $(BUILD)/signoff/sapmon/spec/sine/tt/codes.txt \
-	  --dc $(BUILD)/signoff/sapmon/spec/dc_codes/tt/codes.txt --label "$(LABEL)"
+	$(PYTHON) -m sapmon.plots --spec $(BUILD)/signoff/sapmon/spec --label "$(LABEL)"
+
+# three matrix thresholds at tt with the benches' time steps and with steps of at most 0.5 ns
+time-step: cosim extract
+	$(PYTHON) -m sapmon.benches time_step --corner tt --folder $(BUILD)/time_step
 
 # comparator thresholds on 50 mismatch seeds at tt, three runs side by side
 comparator-offset-spread: extract
@@ -105,7 +123,10 @@ signoff: cosim gds
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: pytest logic-bench signoff
+# the builds and short checks side by side (the flow takes two cores), then sign-off
+test:
+	$(MAKE) -j4 pytest logic-bench flow logic-vcd cosim gds
+	$(MAKE) signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

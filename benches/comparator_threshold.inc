@@ -42,8 +42,8 @@ foreach level {levels}
     alter vinn dc = $&minus
     * steps of 0.1 ns let the latch resolve 2 mV inputs the wrong way, 5 ps agree with 2 ps
     save v(dout) v(vdd)
-    tran 5p 4n
-    meas tran decision find v(dout) at=3.8n > /dev/null
+    tran 5p 2.5n
+    meas tran decision find v(dout) at=2.3n > /dev/null
     let supply = v(vdd)[0]
     if decision gt 0.7*supply
       set high = $middle

@@ -62,52 +62,76 @@ module sar_logic (
             end
         end
 
-    // successive approximation register
-    logic [8:0] sar_p, sar_n;
-
+    // control outputs
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            track    <= 1'b0;
-            sar_p    <= 9'd0;
-            sar_n    <= 9'd0;
-            code     <= 10'd0;
-            done     <= 1'b0;
-            comp_out <= 1'b0;
+            track <= 1'b0;
+            done  <= 1'b0;
         end else begin
             track <= pending || (normal_last && start);
             done  <= normal_last || test_last;
+        end
 
-            if (normal_last) begin
-                code     <= {sar_p, comp};
-                comp_out <= 1'b0;
-                sar_p    <= 9'd0;
-                sar_n    <= 9'd0;
-            end else if (busy && !test) begin
-                for (int bit_index = 0; bit_index < 9; bit_index++)
-                    if (count == 4'(9 - bit_index)) begin
-                        sar_p[bit_index] <= comp;
-                        sar_n[bit_index] <= !comp;
-                    end
+    // Registers that load rarely run on gated clocks, since a clocked register costs about as
+    // much power as the rest of the logic at 1.2 MHz. Each decision pair of the successive
+    // approximation register loads at its own decision and clears at the end of a conversion.
+    logic [8:0] sar_p, sar_n;
+
+    for (genvar bit_index = 0; bit_index < 9; bit_index++) begin : decision
+        logic bit_clock, p, n;
+
+        sar_clock_gate gate (
+            .clk, .enable(normal_last || (busy && !test && count == 4'(9 - bit_index))), .gated(bit_clock)
+        );
+
+        always_ff @(posedge bit_clock or negedge reset_n)
+            if (!reset_n) begin
+                p <= 1'b0;
+                n <= 1'b0;
+            end else if (normal_last) begin
+                p <= 1'b0;
+                n <= 1'b0;
+            end else begin
+                p <= comp;
+                n <= !comp;
             end
 
-            if (test_last)
-                comp_out <= comp;
+        assign sar_p[bit_index] = p;
+        assign sar_n[bit_index] = n;
+    end
+
+    logic result_clock, shift_clock, applied_clock;
+
+    sar_clock_gate result_gate (.clk, .enable(normal_last || test_last), .gated(result_clock));
+    sar_clock_gate shift_gate (.clk, .enable(code_load && idle), .gated(shift_clock));
+    sar_clock_gate applied_gate (.clk, .enable(accept && test_mode && !test_second), .gated(applied_clock));
+
+    // result and test decision
+    always_ff @(posedge result_clock or negedge reset_n)
+        if (!reset_n) begin
+            code     <= 10'd0;
+            comp_out <= 1'b0;
+        end else if (normal_last) begin
+            code     <= {sar_p, comp};
+            comp_out <= 1'b0;
+        end else begin
+            comp_out <= comp;
         end
 
     // forced code: shift register and the copy applied in a test frame. A frame taken back to
     // back keeps the copy, since the one still deciding holds its code on the plates until done.
     logic [17:0] shift, applied;
 
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge shift_clock or negedge reset_n)
         if (!reset_n)
             shift <= 18'd0;
-        else if (code_load && idle)
+        else
             shift <= {shift[16:0], code_sdi};
 
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge applied_clock or negedge reset_n)
         if (!reset_n)
             applied <= 18'd0;
-        else if (accept && test_mode && !test_second)
+        else
             applied <= shift;
 
     // The window covers test clocks 1 and 2. The falling-edge register delays the
@@ -132,4 +156,23 @@ module sar_logic (
     assign dp = sar_p | (applied[17:9] & {9{forced}});
     assign dn = sar_n | (applied[8:0] & {9{forced}});
 
+endmodule
+
+// latch-based clock gate: the kit's cell in synthesis, its behaviour elsewhere
+module sar_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+`ifdef SYNTHESIS
+    OPENROAD_CLKGATE gate (.CK(clk), .E(enable), .GCK(gated));
+`else
+    logic enabled;
+
+    always_latch
+        if (!clk)
+            enabled = enable;
+
+    assign gated = clk && enabled;
+`endif
 endmodule

@@ -40,22 +40,40 @@ def model_matrix(corner, folder):
     print(f"worst_error_lsb = {abs(error):.5f}")
 
 
+def transistor_deck(name, corner, folder):
+    """A plain whole-converter deck at this corner, its figures printed; returns its record."""
+    deck = Path(folder) / "transistors"
+    spice.run(converter.plain_deck(ROOT / "benches" / f"{name}.sp", corner), deck)
+    wave = records.read_wave(deck / "wave.txt")
+    figures, record = records.JOBS[name](wave, corner.vdd)
+    if name == "power":
+        figures |= records.with_logic(figures["transistor_uw"])
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    print(f"seconds_per_clock = {records.seconds_per_clock(deck, wave):.4g}")
+    if record is not None:
+        np.savetxt(Path(folder) / "codes.txt", record, fmt="%.6g")
+    return record
+
+
+def sine(corner, folder):
+    transistor_deck("sine", corner, folder)
+
+
+def power(corner, folder):
+    transistor_deck("power", corner, folder)
+
+
 def dc_codes(corner, folder):
     """The dc_codes deck on the transistors, then the model's codes for the same eight inputs."""
     folder = Path(folder)
-    deck = folder / "transistors"
-    spice.run(converter.plain_deck(ROOT / "benches" / "dc_codes.sp", corner), deck)
-    wave = records.read_wave(deck / "wave.txt")
-    figures, record = records.dc_codes(wave, corner.vdd)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"seconds_per_clock = {records.seconds_per_clock(deck, wave):.4g}")
-    np.savetxt(folder / "codes.txt", record, fmt="%.6g")
+    record = transistor_deck("dc_codes", corner, folder)
 
     measured = parameters.measure(corner, folder / "parameters")
     model.write(measured, corner, folder / "model.txt")
     inputs, transistors = record[:, 0], record[:, 1].astype(int)
     modelled = model.codes(folder / "model.txt", folder, inputs)
+    np.savetxt(folder / "codes.txt", np.column_stack([record, modelled]), fmt="%.6g")
     for index, (value, code, expected) in enumerate(zip(inputs, transistors, modelled)):
         print(f"input {value:+.4f} V: transistors {code}, model {expected}")
     sweep = records.DC_SWEEP
@@ -74,23 +92,32 @@ def drawn_capacitors(capacitances, seed):
     return drawn
 
 
+def model_dnl(measured, corner, folder, capacitors=None):
+    """DNL over codes of one set of parameters, from a ramp that overdrives both ends."""
+    folder.mkdir(parents=True, exist_ok=True)
+    model.write(measured, corner, folder / "model.txt", capacitors=capacitors)
+    ramp = np.arange(-DNL_SPAN_V, DNL_SPAN_V, DNL_STEP_LSB * LSB)
+    found = linearity.dnl(model.codes(folder / "model.txt", folder, ramp))
+    np.savetxt(folder / "dnl.txt", np.nan_to_num(found["dnl"]), fmt="%.5f")
+    np.savetxt(folder / "thresholds.txt", np.column_stack([parameters.OFFSET_LEVELS, measured["offset"]]), fmt="%.6g")
+    return found
+
+
 def dnl(corner, folder):
     """DNL of the model over eight draws of the array, each with a comparator drawn at this corner."""
     folder = Path(folder)
-    measured = parameters.measure(corner, folder / "parameters", offset=False)
-    ramp = np.arange(-DNL_SPAN_V, DNL_SPAN_V, DNL_STEP_LSB * LSB)
+    measured = parameters.measure(corner, folder / "parameters")
+    nominal = model_dnl(measured, corner, folder / "nominal")
+    print(f"nominal: worst DNL {nominal['worst_lsb']:.3f} LSB at code {nominal['worst_code']}")
     worst = []
     for seed in DNL_SEEDS:
         run = folder / f"seed_{seed}"
-        run.mkdir(parents=True, exist_ok=True)
         measured["offset"] = parameters.comparator_thresholds(corner, run / "comparator", seed)
         print(f"seed {seed}, comparator threshold deck: " + ", ".join(
             f"{level} V {value * 1e3:+.4f} mV" for level, value in zip(parameters.OFFSET_LEVELS, measured["offset"])))
-        model.write(measured, corner, run / "model.txt", capacitors=drawn_capacitors(measured["capacitances"], seed))
-        found = linearity.dnl(model.codes(run / "model.txt", run, ramp))
+        found = model_dnl(measured, corner, run, drawn_capacitors(measured["capacitances"], seed))
         print(f"seed {seed}: worst DNL {found['worst_lsb']:.3f} LSB at code {found['worst_code']}, "
               f"missing codes {found['missing'] or 'none'}")
-        np.savetxt(run / "dnl.txt", np.nan_to_num(found["dnl"]), fmt="%.5f")
         worst.append(found["worst_lsb"])
     print(f"worst_dnl_lsb = {max(worst):.5f}")
 
@@ -114,7 +141,8 @@ def sndr(corner, folder):
     print(f"sndr_db = {fit['sndr_db']:.3f}")
 
 
-JOBS = {"matrix": model_matrix, "test_mode": matrix.test_mode, "dc_codes": dc_codes, "dnl": dnl, "sndr": sndr}
+JOBS = {"matrix": model_matrix, "test_mode": matrix.test_mode, "dc_codes": dc_codes, "dnl": dnl, "sndr": sndr,
+        "sine": sine, "power": power, "time_step": matrix.time_step}
 
 
 def main(argv=None):

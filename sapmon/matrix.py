@@ -80,14 +80,14 @@ def read_threshold(wave, vdd, stimulus):
 VECTORS = [f"v(count{bit}_l)" for bit in range(4)] + ["v(finished_l)", "v(last_decision_l)"]
 
 
-def direct_threshold(corner, folder, stimulus):
+def direct_threshold(corner, folder, stimulus, step=None):
     """sapmon_core driven by the tester: track and the stimulus code come straight from it."""
     deck = converter.preamble(f"sapmon matrix, stimulus {stimulus}", corner)
     inputs, names = tester_inputs(stimulus, 0, "dout_d", "low_d", corner.vdd)
     deck += inputs + converter.constant("low", 0, corner.vdd) + tester(names)
     deck += probe_source(corner.vdd, stimulus)
     stop = (5 + STEPS * FRAME_CLOCKS + 1) * PERIOD
-    deck += converter.control(stop, VECTORS)
+    deck += converter.control(stop, VECTORS, step=step)
     spice.run(deck, folder)
     return read_threshold(records.read_wave(Path(folder) / "wave.txt"), corner.vdd, stimulus)
 
@@ -145,3 +145,12 @@ def test_mode(corner, folder):
         print(f"{name}: test mode {frames[name]:+.4f} LSB, fixture {fixture[name]:+.4f} LSB")
     errors = [frames[name] - fixture[name] for name in THREE_ENTRIES]
     print(f"worst_error_lsb = {abs(measure.worst(errors)):.5f}")
+
+
+def time_step(corner, folder):
+    """Thresholds of three stimuli with steps of at most a twentieth of a clock, as every bench
+    runs, and with steps of at most 0.5 ns."""
+    for stimulus in ("reset", "p8", "n3"):
+        coarse = direct_threshold(corner, Path(folder) / f"{stimulus}_coarse", stimulus)
+        fine = direct_threshold(corner, Path(folder) / f"{stimulus}_fine", stimulus, step=0.5e-9)
+        print(f"{stimulus}: {coarse:.5f} LSB at {PERIOD / 20 * 1e9:.1f} ns steps, {fine:.5f} LSB at 0.5 ns steps")

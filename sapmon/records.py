@@ -1,13 +1,10 @@
 """Figures of the whole-converter decks (sine, dc_codes, power) from the waveforms they write."""
 
-import argparse
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from sapmon import measure
+from sapmon import logic_power, measure
 
 PERIOD = 1 / 1.2e6
 CLOCKS = 12
@@ -16,6 +13,8 @@ SINE_CYCLES = 31
 DC_SWEEP = slice(2, 10)
 DC_CONVERSIONS = 12
 POWER_CONVERSIONS = 8
+LOGIC_VCD = Path(__file__).resolve().parent.parent / "build" / "logic" / "power.vcd"
+LOGIC_SCOPE = "logic_bench/dut/control"
 
 
 class RecordError(RuntimeError):
@@ -163,6 +162,14 @@ def power(wave, vdd):
     return figures, None
 
 
+def with_logic(transistor_uw):
+    """Logic power of the routed logic from OpenSTA at the typical corner, over the logic bench's
+    replay of this bench's conversions (make flow logic-vcd), added to the transistors'."""
+    logic = logic_power.logic_power_uw(LOGIC_VCD, LOGIC_SCOPE)
+    print("logic power from OpenSTA with the typical Liberty (1.2 V, 25 C) at every corner")
+    return {"logic_uw": logic, "total_uw": transistor_uw + logic}
+
+
 def seconds_per_clock(folder, wave):
     """Wall time of the ngspice run, from the deck's and the waveform's file times, over the simulated clocks."""
     deck = Path(folder) / "run.sp"
@@ -173,29 +180,3 @@ def seconds_per_clock(folder, wave):
 
 
 JOBS = {"sine": sine, "dc_codes": dc_codes, "power": power}
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="figures of a whole-converter deck")
-    parser.add_argument("bench", choices=sorted(JOBS))
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    args = parser.parse_args(argv)
-    if not args.folder or args.vdd is None:
-        raise SystemExit("the run folder and the supply are needed (SIGNOFF_DIR and SIGNOFF_VDD, or arguments)")
-
-    wave = read_wave(Path(args.folder) / "wave.txt")
-    figures, record = JOBS[args.bench](wave, float(args.vdd))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    cost = seconds_per_clock(args.folder, wave)
-    if cost is None:
-        print("cost of a clock not printed: the run folder holds no run.sp")
-    else:
-        print(f"seconds_per_clock = {cost:.4g}")
-    if record is not None:
-        np.savetxt(Path(args.folder) / "codes.txt", record, fmt="%.6g")
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -101,13 +101,19 @@ def run(deck_text, folder, timeout=3600):
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
 
-    # Trapezoidal steps are a third faster, but on some mismatch draws they stop at a clock
-    # edge with a time step too small; such a run is repeated with gear integration.
-    if TIMESTEP.search(log) and "method=gear" not in deck_text:
-        (folder / "run_trapezoidal.log").write_text(log)
-        print(f"{folder.name}: trapezoidal integration stopped on a small time step, rerun with gear")
+    # Trapezoidal steps at the default tolerance are the fastest, but on some mismatch draws
+    # they stop at a clock edge with a time step too small. Such a run is repeated with gear
+    # integration, and then with gear and reltol=1e-4 as well.
+    if TIMESTEP.search(log):
         title, _, body = deck_text.partition("\n")
-        return run(f"{title}\n.option method=gear\n{body}", folder, timeout)
+        if "method=gear" not in deck_text:
+            (folder / "run_trapezoidal.log").write_text(log)
+            print(f"{folder.name}: trapezoidal integration stopped on a small time step, rerun with gear")
+            return run(f"{title}\n.option method=gear\n{body}", folder, timeout)
+        if "reltol=" not in deck_text:
+            (folder / "run_gear.log").write_text(log)
+            print(f"{folder.name}: gear integration stopped on a small time step, rerun with reltol=1e-4")
+            return run(f"{title}\n.option reltol=1e-4\n{body}", folder, timeout)
     if result.returncode != 0 or FAILURE.search(log):
         raise SimulationError(f"ngspice failed in {folder}, see run.log")
     return parse_figures(log)

@@ -192,14 +192,3 @@ def test_average_weights_uneven_steps():
     assert records.average(wave, "x", 0.0, 4.0) == pytest.approx(3.0 / 4.0)
     with pytest.raises(records.RecordError):
         records.average(wave, "x", 5.0, 6.0)
-
-
-def test_main_prints_figures_and_fails_without_a_folder(tmp_path, capsys, monkeypatch):
-    write(tmp_path / "wave.txt", power_record(8, 3e-6, 0.2e-6))
-    records.main(["power", str(tmp_path), "--vdd", "1.2"])
-    out = capsys.readouterr().out
-    assert "transistor_uw = 3.8\n" in out
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    with pytest.raises(SystemExit):
-        records.main(["power"])

@@ -109,18 +109,23 @@ fresh clone.
 | Target | What it does |
 |---|---|
 | run | the dc_codes deck at tt, then its inputs and codes |
-| test | pytest, rtl-test, signoff, then the pending list |
+| test | the model, pytest, the logic bench, the flow and the logic's activity side by side, then signoff and the pending list |
 | cosim | Verilator libraries of the logic and the bench tester for d_cosim |
 | gds | build/gds/sar_dac.gds from layout/sar_dac.py |
 | extract | the array as Magic extracts it, for the design runs below |
 | layout-png | doc/figures/sar_dac_layout.png from the GDS |
-| plots | doc/figures/sine.png and dc_transfer.png from the tt codes of the last `make signoff` (LABEL names the run) |
+| plots | the datasheet curves in doc/figures from the tt records of the last `make signoff` (LABEL names the run) |
 | gmid | gm/ID tables of sg13_lv_nmos, sg13_lv_pmos and sg13_hv_nmos at tt, ss_cold and ff_hot, in build/gmid |
 | hold-droop | droop of the held input over ten clocks at ff_hot (recorded in doc/notes) |
 | switch-ron | on-resistance of the sampling switch at ss_cold (recorded in doc/notes) |
 | crossings | each block's shortest bench at six crossings of the ranges, written to doc/notes/crossings.rst |
 | comparator-offset-spread | comparator thresholds on 50 mismatch seeds at tt (recorded in doc/notes) |
-| rtl-test | the self-checking logic testbench in Icarus |
+| model | the model's record bench in Verilator and Icarus, and the parameter file of an ideal converter |
+| logic-bench | the self-checking logic bench around the model in Icarus |
+| logic-vcd | build/logic/power.vcd, the logic's activity over the power bench's conversions |
+| flow | the logic through the stock ORFS flow into build/flow, then its slack and violations |
+| logic-power | the routed logic's power at tt from OpenSTA with that activity |
+| time-step | three matrix thresholds at tt with the benches' time steps and with steps of at most 0.5 ns |
 
 ## Run time
 
