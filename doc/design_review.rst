@@ -16,12 +16,12 @@ The plan of the converter was reviewed before design work began, by reading the 
      - A noisy model bisected against noiseless transistor transients misses 0.25 LSB on some matrix entry in most runs.
      - serious
      - Model noise is a switch, off for the matrix, test-mode and DC comparisons and on for SNDR only.
-     - pending, waits for the model
+     - tests/test_model.py: two noise-off runs give identical thresholds, equal to an ideal converter's matrix within 1/64 LSB, and a noise figure with the switch off changes no code; the transfer_matrix rows
    * - R2
      - A forced code that moves on the edge that opens the switches loses about 1 LSB of top-plate charge for each nanosecond of overlap, and code_load held high mid-frame shifts the applied code.
      - serious
      - The forced code reaches the drivers at the falling edge of clock 1. The code is copied from the shift register at start, and code_load, test_mode and start are ignored until done.
-     - RTL testbench cases for the half clock and for inputs toggled mid-frame; the test_mode row
+     - logic bench cases test_frame (the code half a clock after the switches open), ignored_inputs and load_at_start (note on the back-to-back frame); the test_mode row
    * - R3
      - A thin-oxide sampling switch leaks tens of nanoamperes at 85 C, so the held input droops by tens of LSB over a conversion.
      - serious
@@ -35,8 +35,8 @@ The plan of the converter was reviewed before design work began, by reading the 
    * - R5
      - The model misses the switch's off capacitance, the top-plate wiring and the comparator's input charge, each of which moves the C8 entry by tenths of an LSB.
      - serious
-     - The model takes each top plate's charge against voltage from the assembled core, and the preamplifier outputs are shorted while tracking.
-     - pending, waits for the model; the preamplifier short is in the schematic
+     - The model takes each top plate's charge against both plates' voltages from the assembled core (switches open, comparator attached), the held voltage against input from the same core, and the comparator's threshold against common mode from the comparator drawn first in the same netlist, all at the corner and seed of the row. The preamplifier outputs are shorted while tracking.
+     - the matrix bench prints each parameter beside its deck; the transfer_matrix rows at three corners and two seeds; note on the model's charge tables
    * - R6
      - The plan's CPU estimates disagreed by a factor of eight between benches, so a matrix run could exceed the sign-off time limit.
      - serious
@@ -60,8 +60,8 @@ The plan of the converter was reviewed before design work began, by reading the 
    * - C2
      - The DNL draws only capacitor mismatch, while a latch offset divided by a preamplifier gain that changes with common mode moves the MSB threshold out of line with the later decisions and can leave a missing code at mid-scale.
      - serious
-     - The model's DNL runs will give each seed a comparator offset against input common mode, from 0.5 V to 0 V, taken from a mismatch run of the comparator at the same corner. The DNL limit is kept.
-     - pending, waits for the model
+     - The dnl bench gives each of its eight draws of the array a comparator threshold curve from 0 to 0.6 V common mode, taken from a mismatch run of the comparator (seeds 1 to 8) at the same corner. The DNL limit is kept.
+     - dnl row at every corner; the curves in the datasheet's comparator plot
    * - C3
      - No bench held the sampled input to 0.25 LSB after one clock of tracking through the 10 kohm source.
      - serious
@@ -71,7 +71,7 @@ The plan of the converter was reviewed before design work began, by reading the 
      - A code shifted in while test_mode is low would be lost if the shift register were clocked only in test mode.
      - serious
      - Already handled: the shift register is enabled by code_load and idle alone.
-     - logic bench case that loads with test_mode low after normal conversions; the test_mode tester does the same on transistors; planted fault shift_needs_test_mode
+     - logic bench case test_frame, which loads with test_mode low after normal conversions; the test_mode tester does the same on transistors; planted fault shift_needs_test_mode
 
 Review of the first-cut converter
 ---------------------------------
@@ -120,8 +120,8 @@ The first-cut converter (every block as transistors, the DAC as a schematic with
    * - D7
      - The whole-converter benches were Python-generated text, switch_ron.sp printed only its last figure, and comparator_decision.sp was run by nothing.
      - minor
-     - sine, dc_codes and power are plain decks on a shared include (benches/converter.inc, benches/logic.inc) with sapmon.records as their post script. matrix and test_mode stay command benches and build on the same include. switch_ron.sp names each figure. comparator_decision.sp and the unused gm/ID table readers are gone.
-     - the benches listed with deck and post in signoff/sapmon.toml; tests of sapmon.records
+     - sine, dc_codes and power are plain decks on a shared include (benches/converter.inc, benches/logic.inc), read by sapmon.records. They run through command benches, so that a run stopped on a small time step is repeated with gear integration and then with reltol=1e-4, and dc_codes adds the model's codes. matrix and test_mode build on the same include. switch_ron.sp names each figure. comparator_decision.sp and the unused gm/ID table readers are gone.
+     - the decks in benches/ with their command benches in signoff/sapmon.toml; tests of sapmon.records
    * - D8
      - The power bench accepted an idle converter; three tests survived a mutant (endpoint-fit sort, the edge at which codes are read, the noise band cut); matrix.py and the bench arithmetic had no tests; the C8 search sat 16 to 22 LSB off its centre; the datasheet placed the code register a clock late; .ci/run missed python3-venv and iverilog; sapmon.spice assumed a kit path; some notes named no run.
      - serious (power), minor (rest)

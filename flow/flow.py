@@ -74,10 +74,14 @@ def build(work):
         "NUM_CORES=2",
         "finish",
     ]
+    # the stock flow runs its steps one after another: a parallel make above it (make -j) must
+    # not hand it its job server, or it starts a step before the files it needs
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     log_path = work / "flow.log"
     start = time.monotonic()
     with open(log_path, "w") as log:
-        result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - start
 
     if result.returncode != 0:
