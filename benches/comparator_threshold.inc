@@ -6,7 +6,8 @@ xcomparator topp topn clk track vbias dout vdd 0 sar_comparator
 
 vdd vdd 0 dc {vdd}
 
-* clock and track from logic cells with 100 ps source edges, latch fires at 1 ns
+* clock and track from logic cells with 100 ps source edges, latch fires at 1 ns and has 4.7 ns
+* to decide, since at ss_cold a latch near its threshold was still undecided at 2.3 ns
 vclkin clkin 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xclkbuf clk clkin vdd 0 sg13g2_buf_1
 vtrackin trackin 0 dc 0
@@ -42,8 +43,8 @@ foreach level {levels}
     alter vinn dc = $&minus
     * steps of 0.1 ns let the latch resolve 2 mV inputs the wrong way, 5 ps agree with 2 ps
     save v(dout) v(vdd)
-    tran 5p 2.5n
-    meas tran decision find v(dout) at=2.3n > /dev/null
+    tran 5p 6n
+    meas tran decision find v(dout) at=5.8n > /dev/null
     let supply = v(vdd)[0]
     if decision gt 0.7*supply
       set high = $middle

@@ -89,7 +89,22 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text(SPICEINIT.format(osdi=models() / "osdi", root=ROOT))
 
 
-def run(deck_text, folder, timeout=3600):
+# step limits of the repeats of a run that stopped on a small time step, against its own
+RETRY_STEPS = [20 / 23, 20 / 17]
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+TRAN = re.compile(r"^(\s*tran\s+)([0-9.eE+-]+)([fpnum]?)(\s)", re.M)
+
+
+def scaled_step(text, ratio):
+    """The deck with the first argument of its tran line scaled."""
+    match = TRAN.search(text)
+    if not match:
+        raise SimulationError("no tran line to repeat with another step limit")
+    step = float(match.group(2)) * SUFFIXES.get(match.group(3), 1.0) * ratio
+    return text[:match.start()] + f"{match.group(1)}{step:.6e}{match.group(4)}" + text[match.end():]
+
+
+def run(deck_text, folder, timeout=3600, attempt=0, original=None):
     """Run one deck in batch mode and return the figures it printed as name = value."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -101,19 +116,19 @@ def run(deck_text, folder, timeout=3600):
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
 
-    # Trapezoidal steps at the default tolerance are the fastest, but on some mismatch draws
-    # they stop at a clock edge with a time step too small. Such a run is repeated with gear
-    # integration, and then with gear and reltol=1e-4 as well.
-    if TIMESTEP.search(log):
-        title, _, body = deck_text.partition("\n")
-        if "method=gear" not in deck_text:
-            (folder / "run_trapezoidal.log").write_text(log)
-            print(f"{folder.name}: trapezoidal integration stopped on a small time step, rerun with gear")
-            return run(f"{title}\n.option method=gear\n{body}", folder, timeout)
-        if "reltol=" not in deck_text:
-            (folder / "run_gear.log").write_text(log)
-            print(f"{folder.name}: gear integration stopped on a small time step, rerun with reltol=1e-4")
-            return run(f"{title}\n.option reltol=1e-4\n{body}", folder, timeout)
+    # Steps at the default tolerance are the fastest, but on some mismatch draws and at the slow
+    # corner they stop at a clock edge with a time step too small. Such a run is repeated with
+    # gear integration, reltol=1e-4 and another step limit, since a stop of this kind came back
+    # at the same clock edge with the same limit and went away with another.
+    if TIMESTEP.search(log) and attempt < len(RETRY_STEPS):
+        original = original or deck_text
+        ratio = RETRY_STEPS[attempt]
+        (folder / f"run_stopped_{attempt + 1}.log").write_text(log)
+        print(f"{folder.name}: stopped on a small time step, rerun with gear, reltol=1e-4 and "
+              f"{ratio:.3f} of the step limit")
+        title, _, body = original.partition("\n")
+        retry = f"{title}\n.option method=gear reltol=1e-4\n{scaled_step(body, ratio)}"
+        return run(retry, folder, timeout, attempt + 1, original)
     if result.returncode != 0 or FAILURE.search(log):
         raise SimulationError(f"ngspice failed in {folder}, see run.log")
     return parse_figures(log)

@@ -26,3 +26,15 @@ def test_kit_path_needs_pdk_root(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
     with pytest.raises(spice.SimulationError):
         spice.stdcell_spice()
+
+
+def test_step_limit_of_a_repeat():
+    deck = "title\n.control\ntran 41.667n 235.833u\n.endc\n"
+    repeated = spice.scaled_step(deck, 0.5)
+    assert "tran 2.083350e-08 235.833u\n" in repeated
+    assert spice.scaled_step("title\ntran 4e-08 3.5e-05\n", 2.0) == "title\ntran 8.000000e-08 3.5e-05\n"
+
+
+def test_step_limit_needs_a_tran_line():
+    with pytest.raises(spice.SimulationError):
+        spice.scaled_step("title\n.op\n", 0.5)
