@@ -18,6 +18,10 @@ OFFSET_WINDOW = 8e-3
 OFFSET_STEPS = 11
 
 STEP_HOLD = 250e-9
+
+# tracking for half a clock left the held voltage short of the input by up to a few hundred uV
+# at ss_cold, in the direction the deck stepped it, so each level tracks for two clocks
+TRACK_CLOCKS = 2
 SWEEP_RATE = 1.0e6
 
 
@@ -86,10 +90,10 @@ def charge_deck(corner):
     return deck, settle
 
 
-def hold_deck(corner, levels=INPUT_GRID):
+def hold_deck(corner, levels=INPUT_GRID, track_clocks=TRACK_CLOCKS):
     """Track and hold at each input level, differential around 0.5 V, bottom plates in the reset state."""
     deck = converter.preamble("sapmon model parameters, held input", corner)
-    cycle = PERIOD
+    cycle = (track_clocks + 0.55) * PERIOD
     points_p, points_n, track = [(0, levels[0])], [(0, 1 - levels[0])], [(0, 0)]
     samples = []
     for index, level in enumerate(levels):
@@ -97,9 +101,9 @@ def hold_deck(corner, levels=INPUT_GRID):
         if index:
             points_p += [(start, levels[index - 1]), (start + 1e-9, level)]
             points_n += [(start, 1 - levels[index - 1]), (start + 1e-9, 1 - level)]
-        track += [(start + 0.1 * cycle, 0), (start + 0.1 * cycle + converter.EDGE, corner.vdd),
-                  (start + 0.6 * cycle, corner.vdd), (start + 0.6 * cycle + converter.EDGE, 0)]
-        samples.append(start + 0.98 * cycle)
+        rise, fall = start + 0.05 * PERIOD, start + (0.05 + track_clocks) * PERIOD
+        track += [(rise, 0), (rise + converter.EDGE, corner.vdd), (fall, corner.vdd), (fall + converter.EDGE, 0)]
+        samples.append(start + cycle - 0.02 * PERIOD)
     deck += f"vsource_p src_p 0 {pwl(points_p)}\nvsource_n src_n 0 {pwl(points_n)}\n"
     deck += f"vtrack track_l 0 {pwl(track)}\n"
     for name in SWITCHES:
