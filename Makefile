@@ -131,7 +131,7 @@ test:
 	@cat signoff/pending
 
 # the dc_codes deck at tt: inputs in volts and their codes
-run: cosim
+run: cosim model gds
 	signoff sim signoff/sapmon.toml dc_codes --corner tt
 	@cat $(BUILD)/signoff/sapmon.sim.dc_codes/spec/dc_codes/tt/codes.txt
 

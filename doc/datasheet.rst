@@ -1,17 +1,76 @@
 sapmon datasheet
 ================
 
-sapmon is a 10-bit, 100 kS/s differential SAR ADC for IHP SG13G2. It samples the input on the
-top plates of a binary-weighted cap_cmim array through bootstrapped thick-oxide switches,
-switches the bottom plates monotonically from the reference to ground, and decides with a
-PMOS-input preamplifier and a StrongARM latch. A test mode applies a code loaded through a
-serial port for one decision, so that a tester can bisect the threshold shift of each capacitor.
+sapmon is a 10-bit, 100 kS/s differential successive-approximation ADC for IHP SG13G2, the
+telemetry converter of an optical-link transceiver. It samples the input on the top plates of a
+binary-weighted cap_cmim array through two bootstrapped thick-oxide switches, switches the
+bottom plates monotonically from the reference to ground, and decides with a PMOS-input
+preamplifier and a StrongARM latch. A synchronous controller runs a twelve-clock conversion
+and a three-clock test frame, in which a code loaded through a serial port is applied for one
+decision, so that a production tester can measure the weight of every capacitor on each die.
+A real-number SystemVerilog model of the whole converter takes its parameters from block
+simulations of the transistors and is held to them on the transfer matrix.
 
-Every figure below names its source. The DAC array is drawn, and every converter bench
-simulates it as Magic extracts it (capacitance only); such figures are labelled extracted.
-The other blocks are transistor-level schematics of the kit's models with estimated wire
-loads, and figures of a block bench without the array are labelled schematic. The real-number
-model is not built, so no figure is labelled model.
+Every figure in this manual is labelled by its source. "Extracted" marks a transistor bench
+that simulates the DAC array as Magic extracts it from the drawn layout (capacitance only); the
+switches, drivers, comparator, bias and the standard cells between logic and core are
+schematics with estimated wire loads in every bench. "Schematic" marks a block bench without
+the array. "Model" marks a record of the real-number model, whose parameters come from
+extracted and schematic runs at the same corner. ngspice's devices are silent in a transient,
+so every transistor transient is noiseless, and the comparator's noise is an estimate from the
+preamplifier's .noise analysis.
+
+Block diagram
+-------------
+
+::
+
+    vinp --10k--+--[sar_bootstrap]--+ topp                          vref
+                |                   |                                 |
+                +------------------ | ---- C5, C4 bottom plates --[sar_sampling_driver x4]
+                |          [sar_dac, 9 capacitors and a unit a side]--[sar_driver x14]
+                |                   |                                 ^
+    vinn --10k--+--[sar_bootstrap]--+ topn                            |
+                                    |                                 |
+            topp, topn --> [sar_preamp] --> [sar_latch] --> decision  |
+                                ^ [sar_bias]                   |      |
+                                                               v      |
+    clk, rst_n, start, test_mode, code_sdi, code_load --> [sar_logic] + (sg13g2 buffers)
+                                 code[9:0], done, comp_out <---+
+
+======================  ==============================================================================
+Block                   Content
+======================  ==============================================================================
+sar_bootstrap           bootstrapped thick-oxide NMOS switch, one a side, open while idle and in reset
+sar_dac                 C8 to C0 of 256 to 1 units of 2.0 x 2.0 um cap_cmim and one terminating unit a
+                        side, drawn in common centroid inside a ring of dummies
+sar_driver              inverter from vref, one for each of C8 to C6 and C3 to C0 a side
+sar_sampling_driver     C5 and C4 bottom plates on the input while tracking, an inverter from vref after
+sar_preamp              PMOS input pair on rppd loads, outputs shorted while tracking
+sar_latch               PMOS-input StrongARM latch with an SR latch, fires while clk is low
+sar_bias                constant-gm loop with a start-up device, mirrored to the preamplifier tail
+sar_logic               SAR register, sequencer, test frame and serial port, hardened with sg13g2_stdcell
+======================  ==============================================================================
+
+Ports
+-----
+
+==============  =========  ==========================================================================
+Pin             Direction  Function
+==============  =========  ==========================================================================
+vinp, vinn      analog in  input, 0.5 V common mode, driven through 10 kohm a side
+vref            analog in  1.0 V reference, supply of the bottom-plate drivers
+vdd, vss        supply     1.08 to 1.32 V
+clk             in         1.2 MHz conversion clock
+rst_n           in         asynchronous reset, active low, released synchronously inside
+start           in         a conversion, or a test frame when test_mode is high, begins at the next rising edge
+test_mode       in         selects the three-clock test frame
+code_sdi        in         serial data of the forced code
+code_load       in         while high and the converter is idle, each rising edge shifts code_sdi in
+code[9:0]       out        conversion result, offset binary, valid while done is high and held until the next
+done            out        one-clock strobe at the end of a conversion or test frame
+comp_out        out        comparator decision of the last test frame, 0 after a conversion
+==============  =========  ==========================================================================
 
 Operating conditions
 --------------------
@@ -20,152 +79,263 @@ Operating conditions
 Supply (vdd)           1.08 to 1.32 V
 Reference (vref)       1.0 V
 Temperature            0 to 85 C
-Clock                  1.2 MHz, twelve clocks a conversion
+Clock                  1.2 MHz, twelve clocks a conversion (100 kS/s)
 Input                  +-1.0 V differential, 0.5 V common mode
 Source resistance      10 kohm a side
 =====================  ===============================================
 
-Ports
------
-
-==============  =========  ==========================================================================
-Pin             Direction  Function
-==============  =========  ==========================================================================
-vinp, vinn      analog in  input
-vref            analog in  reference, supply of the bottom-plate drivers
-vdd, vss        supply
-clk             in         conversion clock
-rst_n           in         asynchronous reset, active low, released synchronously inside
-start           in         a conversion, or a test frame when test_mode is high, begins at the next rising edge
-test_mode       in         selects the three-clock test frame
-code_sdi        in         serial data of the forced code
-code_load       in         while high and the converter is idle, each rising edge shifts code_sdi in
-code[9:0]       out        conversion result, valid while done is high and held until the next
-done            out        one-clock strobe at the end of a conversion or test frame
-comp_out        out        comparator decision of the last test frame, 0 in normal mode
-==============  =========  ==========================================================================
-
-Normal operation
-----------------
+Conversion
+----------
 
 A conversion begins at the rising edge after start is sampled high while the converter is
-idle. The switches track for one clock (clock 0) and open at the next rising edge. The latch
-decides in the low half of each clock, and from clock 2 on each rising edge registers one
-decision and switches one capacitor of the higher side down. The last decision is registered
-with the code at the rising edge that opens clock 11, and done is high during clock 11. Start held high runs conversions back to back,
-twelve clocks apart, and the switches then also track during clock 11. While idle and in reset
-the switches are open.
+idle. The latch decides while clk is low, so the array and the preamplifier settle for half a
+period before each decision. Start held high runs conversions back to back, twelve clocks
+apart, and the switches then also track during clock 11. While idle and in reset the switches
+are open, so that the boost capacitors stay charged.
 
-The transfer is offset binary. The bottom plates of C5 and C4 also sample the input, which
-makes up for the attenuation of the top-plate parasitics: the gain is 496.6 codes per volt at tt
-(dc_codes bench, extracted array, sign-off run in CI of 2026-12-25), so full scale lies slightly
-beyond +-1.0 V (about +-1.03 V) and the codes at +-0.995 V are 18 and 1007.
+=======  ============================================================================
+Clock    Conversion
+=======  ============================================================================
+0        switches track, every bottom plate at vref (C5 and C4 at the input)
+1        switches open at the rising edge, C5 and C4 return to vref, MSB decision
+2        the rising edge registers the MSB and switches C8 of the higher side down
+3 to 10  one decision a clock, C7 down to C0
+11       the rising edge registers the code, done is high for this clock
+=======  ============================================================================
 
-Test mode
----------
+The transfer is offset binary: code 512 and above for vinp above vinn. The bottom plates of C5
+and C4 sample the input as well, which makes up for the attenuation of the top-plate
+parasitics, so full scale lies slightly beyond +-1.0 V and every code is reached within about
++-1.03 V.
 
-The forced code has 18 bits, P side C8 to C0 followed by N side C8 to C0, shifted in most
-significant bit first while code_load is high and the converter is idle. test_mode may be low or
-high while the code is loaded. start with test_mode high then runs a three-clock frame: the
-switches track in clock 0 and open at the rising edge of clock 1, the forced code reaches the
-bottom plates at the falling edge of clock 1, the latch decides in the low half of clock 2, and
-comp_out and done follow at the rising edge of clock 3. The code is copied at start, and
-code_load, test_mode and start are ignored until done.
+Test mode and the serial code port
+----------------------------------
 
-A tester bisects the input over twelve frames for each of 19 stimuli (the reset state, then
-each capacitor alone) with a window of 64 LSB. The threshold of the reset state is the offset,
-and the shift of each other stimulus from it is that capacitor's weight.
+The forced code has 18 bits, P side C8 to C0 followed by N side C8 to C0. A 1 switches that
+capacitor's bottom plate to ground. The code is shifted in most significant bit first while
+code_load is high and the converter is idle, whatever the level of test_mode.
+
+=========  ==============================================================================
+Bit        Capacitor
+=========  ==============================================================================
+17 to 9    P side C8 to C0 (first bit shifted in is bit 17)
+8 to 0     N side C8 to C0
+=========  ==============================================================================
+
+start with test_mode high then runs a three-clock frame. The code is copied from the shift
+register at start, and code_load, test_mode and start are ignored until done. Frames can run
+back to back with start held high, three clocks apart, and keep the code copied at the first.
+
+=======  ============================================================================
+Clock    Test frame
+=======  ============================================================================
+0        switches track
+1        switches open at the rising edge, the forced code reaches the bottom plates
+         at the falling edge
+2        one decision while clk is low
+3        the rising edge registers comp_out and removes the code, done is high
+=======  ============================================================================
+
+A tester bisects the input over twelve frames for each of 19 stimuli: the reset state (no
+capacitor forced), then each of the 18 capacitors alone. The window is 64 LSB wide around the
+nominal threshold, so the resolution is 1/64 LSB. The threshold of the reset state is the
+offset, and the shift of each other stimulus from it is that capacitor's entry of the transfer
+matrix, about 263 LSB for C8 at tt (a P-side capacitor needs a higher input, an N-side one a
+lower input).
 
 Performance
 -----------
 
-Figures from the sign-off run in CI on 2026-12-25 unless the last column names another run.
-"extracted" marks a bench that simulates the drawn array from its extraction; the other blocks
-are schematics in every bench. The whole-converter transients carry no device noise, since
-ngspice's devices are silent in a transient.
+Figures from the sign-off run in CI of 2026-12-25 on commit d64521b. Each row of the
+specification and each of the project's own rows is listed with its source, labelled as the
+introduction says, and the bench or make target that measured it.
 
-======================================  =========  =========  =========  ==============  ==============================
-Figure                                  tt         ss_cold    ff_hot     Limit           Source
-======================================  =========  =========  =========  ==============  ==============================
-SNDR, near-Nyquist sine, -0.5 dBFS      59.7 dB    60.4 dB    59.8 dB    at least 56 dB  extracted, sine
-Second harmonic                         -74.1 dBc  -83.7 dBc  -83.6 dBc                  extracted, sine
-Third harmonic                          -66.6 dBc  -68.5 dBc  -66.9 dBc                  extracted, sine
-Fifth harmonic                          -74.6 dBc  -73.3 dBc  -72.5 dBc                  extracted, sine
-DC fit error, 8 inputs                  0.56 LSB   0.71 LSB   0.50 LSB   at most 1.5     extracted, dc_codes
-Codes at +-0.995 V off the line         0.41 LSB   0.31 LSB   0.00 LSB   at most 1.5     extracted, dc_codes
-Gain                                    496.6      494.3      500.0                      codes per volt, dc_codes
-First conversion after reset            0.56 LSB   -0.07 LSB  0.50 LSB                   off the line, dc_codes
-Highest comparator common mode          0.543 V    0.544 V    0.542 V                    in a conversion, dc_codes
-Settling after an opposite sample       0.005 LSB  0.010 LSB  0.004 LSB  at most 0.25    extracted, settling
-Thin-oxide terminal pair, largest       1.24 V     1.14 V     1.36 V     at most 1.65 V  extracted, switch_stress
-Lowest node in the switches             -0.14 V    -0.13 V    -0.17 V    at least -0.3   extracted, switch_stress
-Pedestal, odd part off its line         0.037 LSB  0.007 LSB  0.042 LSB  at most 0.25    extracted, pedestal
-Comparator noise, input-referred        0.16 mV    0.15 mV    0.18 mV    at most 0.5 mV  schematic estimate
-Preamplifier gain, worst common mode    4.99       4.65       4.88       at least 3      schematic, comparator_noise
-Bias current after start-up             0.49 uA    0.39 uA    0.66 uA    at least 0.2    schematic, bias_startup
-Comparator threshold, nominal           0.025 mV   0.006 mV   0.045 mV   stretch 7.8 mV  schematic, comparator_offset
-Offset, nominal                         0.09 LSB   0.09 LSB   0.09 LSB                   extracted, matrix
-C8 threshold shift                      263.2 LSB  264.7 LSB  261.3 LSB                  extracted, matrix
-Test mode against the direct entries    0.00 LSB                         at most 0.5     extracted, test_mode
-Supply power                            3.15 uW    2.22 uW    5.03 uW                    extracted, power
-Reference power                         1.43 uW    1.43 uW    1.43 uW                    extracted, power
-Transistor power                        4.59 uW    3.65 uW    6.46 uW    at most 8 uW    extracted, power
-Hold droop over ten clocks                                    0.055 LSB  budget 0.25     extracted, make hold-droop
-======================================  =========  =========  =========  ==============  ==============================
+=======================================================  ===============  =========  =========  ================  ====================================
+Figure                                                   tt               ss_cold    ff_hot     Limit             Source, bench
+=======================================================  ===============  =========  =========  ================  ====================================
+Power, transistors and logic                             7.75 uW                                under 8 uW        extracted and OpenSTA, power
+Power of the transistors                                 4.59 uW          3.64 uW    6.47 uW    under 8 uW        extracted, power
+Transfer matrix, model against transistors, worst entry  0.062 LSB        0.156 LSB  0.062 LSB  at most 0.25 LSB  model and extracted, matrix
+Transfer matrix, two mismatch seeds at tt                0.09, 0.08 LSB                         at most 0.25 LSB  model and extracted, matrix
+Test mode against the direct entries                     0.031 LSB                              at most 0.5 LSB   extracted, test_mode
+DC codes, model against transistors                      1 LSB            1 LSB      1 LSB      at most 1.5 LSB   model and extracted, dc_codes
+DNL, worst of eight draws, no missing code               0.275 LSB        0.279 LSB  0.412 LSB  at most 0.8 LSB   model, dnl
+SNDR, near-Nyquist sine with noise                       60.4 dB          60.5 dB    60.1 dB    at least 56 dB    model, sndr
+SNDR, stretch goal                                       60.4 dB          60.5 dB    60.1 dB    stretch 58 dB     model, sndr
+Comparator noise, input-referred                         0.158 mV         0.152 mV   0.181 mV   at most 0.5 mV    schematic estimate, comparator_noise
+Converter offset, two seeds at tt                        -0.54, 2.01 LSB                        stretch +-4 LSB   extracted, matrix
+SNDR, transistors, 64 conversions                        60.5 dB                                at least 56 dB    extracted, sine
+SNDR, transistors, 64 conversions                                         59.3 dB    60.1 dB    at least 56 dB    extracted, sine
+DC fit error, 8 inputs                                   0.571 LSB        0.300 LSB  0.871 LSB  at most 1.5 LSB   extracted, dc_codes
+Codes at +-0.995 V off the line                          0.451 LSB        0.040 LSB  0.274 LSB  at most 1.5 LSB   extracted, dc_codes
+Preamplifier gain, worst common mode                     4.99             4.65       4.88       at least 3        schematic, comparator_noise
+Comparator threshold, nominal                            0.025 mV         0.006 mV   0.045 mV   stretch 7.8 mV    schematic, comparator_offset
+Comparator threshold, two seeds at tt                    0.25, 1.10 mV                          stretch 7.8 mV    schematic, comparator_offset
+Bias current after start-up                              0.49 uA          0.39 uA    0.66 uA    at least 0.2 uA   schematic, bias_startup
+Settling after an opposite sample                        0.004 LSB        0.008 LSB  0.004 LSB  at most 0.25 LSB  extracted, settling
+Thin-oxide terminal pair, largest                        1.24 V           1.14 V     1.36 V     at most 1.65 V    extracted, switch_stress
+Lowest node in the switches                              -0.14 V          -0.12 V    -0.17 V    at least -0.3 V   extracted, switch_stress
+Pedestal, odd part off its line                          0.037 LSB        0.007 LSB  0.042 LSB  at most 0.25 LSB  extracted, pedestal
+Logic bench failures                                     0                                      0                 model, Icarus, logic
+Unknown outputs after reset                              0                                      0                 Icarus, logic
+Setup slack, slow and fast, 5 % derate                   16.527 ns                              at least 0        routed, flow
+Hold slack, slow and fast, 5 % derate                    0.153 ns                               at least 0        routed, flow
+Routing violations                                       0                                      0                 routed, flow
+=======================================================  ===============  =========  =========  ================  ====================================
 
-The power row of the specification (under 8 uW at tt) counts the transistors' supply and
-reference power and the logic's power from OpenSTA with the bench's activity. The logic power is
-not computed yet, so that row is open with 4.59 uW of transistor power at tt; the own row
-power_corners holds the transistor power under 8 uW at every corner. The supply figure includes
-the standard-cell buffers that drive the analog blocks and the clock. The reference power is
-mostly the charging of the drawn bottom-plate buses (0.8 to 2.4 pF a net). With mismatch, the
-converter's offset read -1.45 LSB and +1.38 LSB on the two seeds at tt (matrix bench, stretch
-goal +-4 LSB), and the comparator's threshold +0.25 mV and -1.10 mV, changing by at most
-0.05 mV across common mode 0 to 0.6 V (comparator_offset bench). Over
-50 seeds at tt the comparator's threshold had a mean of -0.72 mV and a sigma of 2.63 mV (make
-comparator-offset-spread, recorded in its design note).
+At tt the transistors draw 3.15 uW from the supply (preamplifier tail, bias loop, latch,
+switches and the standard cells between logic and core) and 1.44 uW from the reference, mostly
+to charge the drawn bottom-plate buses (0.8 to 2.4 pF a net), and the routed logic draws
+3.16 uW, 7.75 uW in all against the specification's 8 uW. The logic's figure comes from
+OpenSTA at the typical Liberty only, so the power bench's total at ss_cold and ff_hot (6.80 and
+9.63 uW) adds that typical figure to those corners' transistors and answers no row; the
+power_corners row holds the transistors alone under 8 uW at every corner. The kit's typical
+Liberty gives the CLK pin of sg13g2_dfrbpq_1 an internal-power group without a condition
+beside six conditional ones, and the logic's figure is OpenSTA's reading of the Liberty as it
+stands. On the logic before its clock gating, a scratch copy of the Liberty without that group
+read 4.50 uW against 7.48 uW (design run of 2026-12-25).
 
-What limits the SNDR: at tt the sine fit leaves 0.34 LSB rms. An ideal quantizer of the same
-64 samples at the same amplitude leaves 0.29 LSB rms and reads 61.3 to 62.0 dB over five
-phases of the sine (sapmon.measure.sine_fit on computed codes), and the harmonics of the run
-sum to -65.3 dBc, mostly the third (-66.6 dBc, 0.22 LSB in amplitude). Quantization and the
-third harmonic, which the design note on the switch's turn-off charge traces to the sampling
-switches behind the 10 kohm source, set the figure; the even harmonics stay below -74 dBc.
+The gain of the transistor converter is 495.4 codes per volt at tt (492.0 at ss_cold, 497.7 at
+ff_hot), so every code is reached within about +-1.03 V, and the highest comparator common mode
+at a decision is 0.542 to 0.544 V (dc_codes bench).
+
+With mismatch, the converter's offset is -0.54 and +2.01 LSB on the two seeds at tt (matrix bench),
+against the stretch goal of +-4 LSB. The DNL draws of the dnl bench put the comparator's
+threshold between -3.6 and +4.3 mV, each nearly flat across common mode (comparator plot).
+
+Curves
+------
+
+The curves below come from the tt runs of the same sign-off run (make plots).
+
+.. image:: figures/dc_transfer.png
+
+The DC transfer of the transistors (extracted array) and the model at the eight inputs of the
+dc_codes bench, the conversion after reset, the one after 100 us of idle and +-0.995 V, and the
+INL of the model with nominal parameters, from a ramp of 20 steps a code.
+
+.. image:: figures/dnl.png
+
+DNL and INL of the model over the eight draws of the array and the comparator at tt.
+
+.. image:: figures/spectrum.png
+
+Output spectrum of the model for the near-Nyquist sine of 4096 samples with kT/C and comparator
+noise (Hann window, unwindowed SNDR in the title).
 
 .. image:: figures/sine.png
 
-.. image:: figures/dc_transfer.png
+The 64 conversions of the transistor sine bench against their fitted sine.
+
+.. image:: figures/comparator_offset.png
+
+The comparator's threshold against input common mode for the eight mismatch draws of the dnl
+bench at tt and for the nominal comparator (comparator threshold deck, schematic).
+
+Real-number model
+-----------------
+
+model/sapmon_model.sv has the converter's ports, with vinp, vinn and vref as real, and holds
+the same sar_logic as the transistors. It runs in Icarus Verilog (iverilog -g2012) and in
+Verilator (--binary --timing). Its parameters are read at time zero from a text file named by
+the PARAMETERS parameter or, when that is empty, by the plusarg +sapmon_parameters=FILE.
+
+The model works with the charge on each top plate. When track falls, each plate takes the held
+voltage that the hold deck measured for its input, plus kT/C noise when noise is on. From then
+on each plate's charge is conserved while the bottom plates move:
+
+    Q_p = sum over k of C_pk (V_p - V_bk) + Q_fixed,p(V_p, V_n)
+
+where V_bk is vref or 0 as dp[k] says, and Q_fixed is the charge of everything else on the
+plate (terminating unit, wires, switch, comparator) from the charge deck, a table over both
+plates' voltages. The N side is the same with the roles exchanged. At every change of dp or dn
+the two equations are solved for V_p and V_n. The latch fires at the falling edge of clk and
+decides 1 when V_p - V_n exceeds the comparator's threshold at the common mode (V_p + V_n)/2,
+with Gaussian comparator noise when noise is on. The random draws come from the model's own
+seeded generator, so Icarus and Verilator give the same records.
+
+=========================  =====================================================  ==============================
+Parameter file key         Content                                                Measured by
+=========================  =====================================================  ==============================
+capacitors_p, _n           C8 to C0 of each side (F)                              capacitance deck, extracted
+fixed_charge_p, _n         charge of the rest of each top plate over a 0.05 V     charge deck, extracted
+                           grid of both plates (C), bottom plates at vref
+top_grid                   first value, step and count of that grid
+held_p, held_n             held top-plate voltage at each input of input_grid     hold deck, extracted
+input_grid                 first value, step and count of the input grid
+offset_common_mode         count and common modes of the threshold curve          comparator threshold deck,
+offset_threshold           comparator threshold at each (V)                       schematic
+comparator_noise           input-referred rms (V), used only with noise on        comparator_noise bench
+temperature                C, for kT/C
+noise                      0 for every comparison with transistors, 1 for SNDR
+seed                       seed of the noise draws
+=========================  =====================================================  ==============================
+
+The parameter decks (sapmon/parameters.py) run at the corner and seed of the row that uses
+them, on the same core netlist in the same order as the transistor benches, so that a mismatch
+seed draws the same devices. The capacitance deck holds both top plates at 0.5 V and steps
+each bottom plate alone. The charge deck drives both top plates with the switches open and the
+clock high (latch in reset) along a path over the grid and reads each plate's capacitance from
+a rising and a falling pass, so that leakage drops out. The hold deck tracks a differential
+input at 21 levels for two clocks each and holds it with the bottom plates at reset. The comparator threshold deck
+simulates the bias and the comparator alone, which come first in the core's netlist, and
+bisects the threshold at 0, 0.15, 0.3, 0.45 and 0.6 V common mode. Each parameter is printed
+by the bench that measured it, and the transfer matrix is never a source of a parameter.
+
+model_bench (benches/model_bench.sv) records the model: the transfer matrix through the same
+bench-side tester as the transistors, in port mode, or the codes of a list of inputs. sapmon
+turns its records into the matrix (sapmon.linearity), the DC codes, the DNL of a ramp of 20
+steps a code and the SNDR of a sine (sapmon.measure.sine_fit), and is tested on ideal converters
+of known answer (tests/test_linearity.py, tests/test_model.py).
+
+Logic
+-----
+
+sar_logic (rtl/sar_logic.sv) is synthesised, placed and routed by the kit's stock OpenROAD flow
+(ORFS, platform ihp-sg13g2) through flow/flow.py, with flow/sar_logic.sdc for the 1.2 MHz clock.
+The flow repairs the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) corner of sg13g2_stdcell,
+and the script then times the routed netlist with its parasitics in OpenSTA, one corner at a
+time, with a 5 % derate. The comparator's decision is given 400 ns after the falling clock edge,
+and the controls of the array must settle within 20 ns of the edge that launches them, since
+the forced code of a test frame moves at the falling edge.
+
+The registers that load rarely run on latch-based clock gates (sg13g2_lgcp_1 through the
+platform's OPENROAD_CLKGATE): the result register, the serial shift register, the applied code,
+and each decision pair of the SAR register, which loads at its own decision and clears at the
+end of a conversion. Only the sequencer, the reset synchroniser and the control outputs see
+every clock. The clock tree is built of sg13g2_buf_1 without delay buffers to balance the gated
+branches, because at 1.2 MHz skew only matters for hold, which the flow repairs on the data
+paths. The logic's power comes from OpenSTA at the typical Liberty (1.2 V, 25 C) with the
+activity of the logic bench's replay of the power bench's conversions (make logic-vcd).
+
+In the sign-off run the routed block held 6,799 um2 of placed cells (45 % of its core) with
+79 flip-flops and 12 clock gates, and drew 3.16 uW at tt. Its slack and violations are in the
+Performance table.
 
 Layout
 ------
 
 The array holds 32 x 32 units of cap_cmim, 2.0 x 2.0 um, in cells of 3.5 x 5.2 um inside a
-ring of dummy units, 39,365 um2 in all (sar_dac.area_um2 of the sign-off run). P units lie in
-the north-east and south-west quadrants and N units in the other two, mirrored, so that every
-capacitor's centroid sits at the array's centre (C0 and the terminating unit share one
-mirrored pair of positions). Each row's top plate is one TopMetal1 strip over its own units,
-grounded TopMetal1 lines separate the sides, the bottom plates are Metal5 over a grounded Metal4
-sheet, and the bottom-plate buses run on Metal3 tracks below. A ptap ring surrounds the array.
+ring of dummy units, 39,365 um2 in all. P units lie in the north-east and south-west quadrants
+and N units in the other two, mirrored, so that every capacitor's centroid sits at the array's
+centre (C0 and the terminating unit share one mirrored pair of positions). Each row's top plate
+is one TopMetal1 strip over its own units, grounded TopMetal1 lines separate the sides, the
+bottom plates are Metal5 over a grounded Metal4 sheet, and the bottom-plate buses run on Metal3
+tracks below. The two top-plate routes leave the array over bare substrate, with the same
+grounded neighbours, so the two sides see the same parasitic. A ptap ring surrounds the array.
 The layout is written by layout/sar_dac.py and checked by signoff/sar_dac.toml (KLayout DRC,
 LVS against cells/sar_dac.spice, and the own check of LU.b and the wide-line spacing).
 
 .. image:: figures/sar_dac_layout.png
 
-The extracted array (weights bench of signoff/sar_dac.toml, small-signal, in the sign-off run in
-CI of 2026-12-25; the top plate to everything is the 512 units of a side and the parasitic):
-
-================================================  ===============  ===============  ===============
-Figure, extracted                                 tt               ss_cold          ff_hot
-================================================  ===============  ===============  ===============
-Unit capacitor, P and N                           6.71 fF          7.31 fF          6.11 fF
-Top plate to everything, P / N                    3594 / 3579 fF   3900 / 3886 fF   3287 / 3273 fF
-Top-plate parasitic beyond the capacitors, P / N  158 / 144 fF     158 / 144 fF     158 / 144 fF
-C8 against the rest of its side, worse side       0.021 LSB        0.020 LSB        0.024 LSB
-================================================  ===============  ===============  ===============
-
-One simulated converter clock with the extracted array cost 2.6 to 3.4 s of one core in that
-CI run, with up to eight runs sharing the machine (seconds_per_clock of the dc_codes, sine and
-power runs), and 2.4 s in a lone run of the sine at ss_cold (signoff sim of 2026-12-25).
+================================================  ================  ================  ================
+Figure, extracted                                 tt                ss_cold           ff_hot
+================================================  ================  ================  ================
+Unit capacitor, P and N                           6.71 fF           7.31 fF           6.11 fF
+Top plate to everything, P / N                    3574 / 3574 fF    3881 / 3881 fF    3267 / 3268 fF
+Top-plate parasitic beyond the capacitors, P / N  138.5 / 138.9 fF  138.5 / 138.9 fF  138.5 / 138.9 fF
+C8 against the rest of its side, worse side       0.022 LSB         0.020 LSB         0.024 LSB
+================================================  ================  ================  ================
 
 Design notes
 ------------
@@ -173,9 +343,9 @@ Design notes
 There is no feedback amplifier in the converter, so no stability margin applies. The bias is a
 constant-gm loop whose gain at the operating point is 0.29 to 0.30 over the three corners
 (from the voltage across its resistor in the bias_startup bench, schematic, as the note on the
-constant-gm bias works it out), below one, so it needs no compensation; its zero-current state
+constant-gm bias works it out), below one, so it needs no compensation. Its zero-current state
 is left through a start-up device that is off once the loop runs, and the bias_startup row
 holds that at every corner. At every track start the C5 and C4 bottom plates, charged to vref,
 join the input pins and throw them by up to 0.8 V for about 1 ns (switch stress deck at tt,
-schematic), which a source driving the pins must tolerate. The notes in doc/notes record each design
-failure met so far, with its cause and fix.
+schematic), which a source driving the pins must tolerate. The notes in doc/notes record each
+design failure met so far, with its cause and fix.

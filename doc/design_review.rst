@@ -41,7 +41,7 @@ The plan of the converter was reviewed before design work began, by reading the 
      - The plan's CPU estimates disagreed by a factor of eight between benches, so a matrix run could exceed the sign-off time limit.
      - serious
      - Run time is budgeted in simulated core clocks, with the cost of one clock measured. Twelve frames a stimulus run in one transient with the bisection in a bench-side tester.
-     - the Run time section of the README (CI wall time of 2026-12-25, 66 minutes against the aim of 30, listed in signoff/pending) and the cost of one simulated clock in its Results section
+     - the Run time section of the README (CI wall time of 2026-12-25 on d64521b, 76 minutes against the aim of 30, with the earlier attempts, listed in signoff/pending) and the cost of one simulated clock
    * - R7
      - Integrating the input-referred noise density to the regeneration bandwidth reads 1 to 2 mV, because the density stays flat above the preamplifier's pole.
      - minor
@@ -100,7 +100,7 @@ The first-cut converter (every block as transistors, the DAC as a schematic with
    * - D3
      - The sine read 58.4 dB at tt with noiseless devices, 2.4 dB above the limit, and ran at tt only.
      - serious
-     - The distortion of D2 is removed, and the sine runs at every corner: 59.7 dB at tt, 60.4 dB at ss_cold and 59.8 dB at ff_hot (extracted array, sign-off run in CI of 2026-12-25), 0.3 dB short of the 60 dB aim at tt. Its harmonics are printed, and the datasheet's Performance section names what limits the figure: quantization (an ideal quantizer of the same samples reads 61.3 to 62.0 dB) and the third harmonic at -66.6 dBc.
+     - The distortion of D2 is removed, and the sine runs at every corner. It read 59.7 dB at tt, 60.4 dB at ss_cold and 59.8 dB at ff_hot in the first sign-off run with the extracted array, 0.3 dB short of the 60 dB aim at tt, and 60.5 dB at tt, 59.3 dB at ss_cold and 60.1 dB at ff_hot once the two top plates were balanced (sign-off run in CI of 2026-12-25 on commit d64521b), with the third harmonic at -67.5 dBc at tt and -63.4 dBc at ss_cold. Its harmonics are printed.
      - locked row conversion_typical at tt; own row sine_corners (at least 56 dB) at ss_cold and ff_hot
    * - D4
      - The bias was (vdd - Vsg)/R with rhigh, so it ran from 0.30 uA (ss_cold) to 0.91 uA (ff_hot) and the preamplifier and bias drew 1.6 to 6.0 uW.

@@ -32,59 +32,75 @@ and LVS, and simulated from its extraction in every converter bench.
 
 ## Results
 
-All figures below are from the sign-off run in CI of 2026-12-25 (`make test` in a fresh clone,
-`signoff run signoff/sapmon.toml` and `signoff run signoff/sar_dac.toml`), unless a line names
-another run. "Extracted" marks a bench that simulates the DAC array as Magic extracts it from
-the drawn layout (capacitance only); the switches, drivers, comparator and logic buffers are
-schematics with estimated wire loads in every bench. No figure comes from a model yet: the
-real-number model is not built. That run ended SIGNOFF OPEN for the converter (all that failed
-is on the pending list) and SIGNOFF PASS for the drawn array.
+All figures below are from the sign-off run in CI of 2026-12-25 on commit d64521b (`make test` in
+a fresh clone, `signoff run signoff/sapmon.toml` and `signoff run signoff/sar_dac.toml`), unless
+a line names another run. "Extracted" marks a transistor bench that simulates the DAC array as
+Magic extracts it from the drawn layout (capacitance only); the switches, drivers, comparator,
+bias and the standard cells between logic and core are schematics with estimated wire loads in
+every bench. "Model" marks a record of the real-number model, whose parameters come from the
+transistor decks at the same corner and seed. That run ended SIGNOFF PASS for the converter and for
+the drawn array, with every planted fault caught.
 
-| Figure | tt | ss_cold | ff_hot | Limit | Source |
+| Figure | tt | ss_cold | ff_hot | Limit | Source, bench |
 |---|---|---|---|---|---|
-| SNDR, near-Nyquist sine, -0.5 dBFS, 64 conversions | 59.7 dB | 60.4 dB | 59.8 dB | at least 56 dB | extracted, sine |
-| DC fit error, 8 inputs | 0.56 LSB | 0.71 LSB | 0.50 LSB | at most 1.5 LSB | extracted, dc_codes |
-| Transistor power (supply and reference) | 4.59 uW | 3.65 uW | 6.46 uW | 8 uW with the logic | extracted, power |
-| Comparator noise, input-referred | 0.16 mV | 0.15 mV | 0.18 mV | at most 0.5 mV | schematic, comparator_noise |
-| Test mode against the direct thresholds | 0.00 LSB | | | at most 0.5 LSB | extracted, test_mode |
-| Converter offset, two mismatch seeds | -1.45, +1.38 LSB | | | stretch +-4 LSB | extracted, matrix |
+| Power, transistors and logic | 7.75 uW |  |  | under 8 uW | extracted and OpenSTA, power |
+| Power of the transistors | 4.59 uW | 3.64 uW | 6.47 uW | under 8 uW | extracted, power |
+| Transfer matrix, model against transistors, worst entry | 0.062 LSB | 0.156 LSB | 0.062 LSB | at most 0.25 LSB | model and extracted, matrix |
+| Transfer matrix, two mismatch seeds at tt | 0.09, 0.08 LSB |  |  | at most 0.25 LSB | model and extracted, matrix |
+| Test mode against the direct entries | 0.031 LSB |  |  | at most 0.5 LSB | extracted, test_mode |
+| DC codes, model against transistors | 1 LSB | 1 LSB | 1 LSB | at most 1.5 LSB | model and extracted, dc_codes |
+| DNL, worst of eight draws, no missing code | 0.275 LSB | 0.279 LSB | 0.412 LSB | at most 0.8 LSB | model, dnl |
+| SNDR, near-Nyquist sine with noise | 60.4 dB | 60.5 dB | 60.1 dB | at least 56 dB | model, sndr |
+| SNDR, stretch goal | 60.4 dB | 60.5 dB | 60.1 dB | stretch 58 dB | model, sndr |
+| Comparator noise, input-referred | 0.158 mV | 0.152 mV | 0.181 mV | at most 0.5 mV | schematic estimate, comparator_noise |
+| Converter offset, two seeds at tt | -0.54, 2.01 LSB |  |  | stretch +-4 LSB | extracted, matrix |
+| SNDR, transistors, 64 conversions | 60.5 dB |  |  | at least 56 dB | extracted, sine |
+| SNDR, transistors, 64 conversions |  | 59.3 dB | 60.1 dB | at least 56 dB | extracted, sine |
+| DC fit error, 8 inputs | 0.571 LSB | 0.300 LSB | 0.871 LSB | at most 1.5 LSB | extracted, dc_codes |
+| Codes at +-0.995 V off the line | 0.451 LSB | 0.040 LSB | 0.274 LSB | at most 1.5 LSB | extracted, dc_codes |
+| Preamplifier gain, worst common mode | 4.99 | 4.65 | 4.88 | at least 3 | schematic, comparator_noise |
+| Comparator threshold, nominal | 0.025 mV | 0.006 mV | 0.045 mV | stretch 7.8 mV | schematic, comparator_offset |
+| Comparator threshold, two seeds at tt | 0.25, 1.10 mV |  |  | stretch 7.8 mV | schematic, comparator_offset |
+| Bias current after start-up | 0.49 uA | 0.39 uA | 0.66 uA | at least 0.2 uA | schematic, bias_startup |
+| Settling after an opposite sample | 0.004 LSB | 0.008 LSB | 0.004 LSB | at most 0.25 LSB | extracted, settling |
+| Thin-oxide terminal pair, largest | 1.24 V | 1.14 V | 1.36 V | at most 1.65 V | extracted, switch_stress |
+| Lowest node in the switches | -0.14 V | -0.12 V | -0.17 V | at least -0.3 V | extracted, switch_stress |
+| Pedestal, odd part off its line | 0.037 LSB | 0.007 LSB | 0.042 LSB | at most 0.25 LSB | extracted, pedestal |
+| Logic bench failures | 0 |  |  | 0 | model, Icarus, logic |
+| Unknown outputs after reset | 0 |  |  | 0 | Icarus, logic |
+| Setup slack, slow and fast, 5 % derate | 16.527 ns |  |  | at least 0 | routed, flow |
+| Hold slack, slow and fast, 5 % derate | 0.153 ns |  |  | at least 0 | routed, flow |
+| Routing violations | 0 |  |  | 0 | routed, flow |
 
-The drawn array, extracted (signoff/sar_dac.toml, weights bench):
+The drawn array, extracted (signoff/sar_dac.toml, weights bench, same run):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Unit capacitor, P and N | 6.71 fF | 7.31 fF | 6.11 fF |
-| Top plate to everything, P / N | 3594 / 3579 fF | 3900 / 3886 fF | 3287 / 3273 fF |
-| Top-plate parasitic (beyond the capacitors), P / N | 158 / 144 fF | 158 / 144 fF | 158 / 144 fF |
-| C8 against the rest of its side, worse side | 0.021 LSB | 0.020 LSB | 0.024 LSB |
-| Area | 39,365 um2 | | |
+| Top plate to everything, P / N | 3574 / 3574 fF | 3881 / 3881 fF | 3267 / 3268 fF |
+| Top-plate parasitic beyond the capacitors, P / N | 138.5 / 138.9 fF | 138.5 / 138.9 fF | 138.5 / 138.9 fF |
+| C8 against the rest of its side, worse side | 0.022 LSB | 0.020 LSB | 0.024 LSB |
 
-One simulated converter clock with the extracted array cost 2.6 to 3.4 s of one core in CI,
-with up to eight runs sharing the machine (seconds_per_clock of the dc_codes, sine and power
-runs at the three corners), and 2.4 s in a lone run of the sine at ss_cold (`signoff sim` of
-2026-12-25). A full
-conversion is twelve clocks.
-
-The datasheet (doc/datasheet.rst) holds every figure at each corner, and signoff/pending lists
-what is not met or not built: the power row waits for the logic power from OpenSTA, and the
-rows that compare the model with the transistors wait for the model.
+The datasheet (doc/datasheet.rst) holds these figures with the conversion and test-frame timing,
+the model and its parameters, and the main curves. signoff/pending lists what is not met.
 
 ## Getting started
 
 The tools are those of the machine: ngspice 45 with its Verilator code-model generator
-(vlnggen), Verilator, Icarus Verilog, Magic, Netgen and KLayout, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3.11, and the sign-off command `signoff`. The project needs `signoff` for
-its checks, and only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that everything that failed is on the pending list. The Python environment takes numpy, scipy,
+(vlnggen), Verilator, Icarus Verilog, Magic, Netgen, KLayout, the stock OpenROAD flow (ORFS
+under `$FLOW_HOME`, with Yosys, OpenROAD and OpenSTA), the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3.11, and the sign-off command `signoff`. The project needs `signoff` for its checks,
+and only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list. The Python environment takes numpy, scipy,
 matplotlib, pytest, gdstk and klayout from PyPI.
 
-Draw the array and convert twelve DC inputs at tt on the transistor converter, printing each
-input and its code:
+Draw the array and convert twelve DC inputs at tt on the transistor converter and on the model,
+printing each input and its codes:
 
     python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && make run
 
-Run the tests as CI does (pytest, the logic bench, then `signoff run` on every configuration
-in signoff/, then the pending list):
+Run the tests as CI does (the builds, pytest, the logic bench and the flow side by side, then
+`signoff run` on every configuration in signoff/, then the pending list):
 
     make test
 
@@ -96,11 +112,13 @@ fresh clone.
 | Folder | Content |
 |---|---|
 | cells/ | one analog block a file; sar_dac.spice is typed out by sar_dac.py |
-| benches/ | ngspice decks with their shared converter include, and the bench-side tester in SystemVerilog |
+| benches/ | ngspice decks with their shared converter include, the bench-side tester, the model's record bench and the logic bench |
 | rtl/ | sar_logic and its d_cosim wrapper |
+| model/ | the real-number SystemVerilog model of the converter |
+| flow/ | the script, configuration and SDC that run the stock ORFS flow on sar_logic |
 | layout/ | the gdstk script of the DAC array, its plot, and the own check of LU.b and the wide-line spacing |
-| sapmon/ | Python package: gm/ID tables, command benches, post scripts, measurements, crossings |
-| tests/ | pytest, the logic testbench, planted faults, and small layouts of known violations (tests/cases) |
+| sapmon/ | Python package: gm/ID tables, command benches, the model's parameter decks and records, measurements, crossings, logic power |
+| tests/ | pytest, planted faults, and small layouts of known violations (tests/cases) |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | doc/ | datasheet, design review, design notes |
 
@@ -108,7 +126,7 @@ fresh clone.
 
 | Target | What it does |
 |---|---|
-| run | the dc_codes deck at tt, then its inputs and codes |
+| run | the dc_codes bench at tt, then its inputs with the transistors' and the model's codes |
 | test | the model, pytest, the logic bench, the flow and the logic's activity side by side, then signoff and the pending list |
 | cosim | Verilator libraries of the logic and the bench tester for d_cosim |
 | gds | build/gds/sar_dac.gds from layout/sar_dac.py |
@@ -129,10 +147,22 @@ fresh clone.
 
 ## Run time
 
-`.ci/run` took 3,976 s (66 minutes) in a fresh clone on an otherwise idle machine of 8 cores
-on 2026-12-25, of which `make test` took 3,944 s. The spec check of the converter's sign-off
-took 3,831 s of it: the three sine runs (38 to 39 minutes each, sharing the cores with the
-other benches) started 23 to 26 minutes in, after the runs of the locked rows, and ended last.
-pytest took 0.7 s, and the checks of signoff/sar_dac.toml about 30 s (DRC 13 s).
-That is more than twice the 30 minutes that the specification aims at, and the miss is listed
-in signoff/pending (ci_wall_time).
+`.ci/run` took 4,540 s (76 minutes) in a fresh clone of commit d64521b on an otherwise idle
+machine of 8 cores on 2026-12-25. The builds, pytest, the logic bench and the ORFS flow run side
+by side in the first four minutes, and the spec check of the converter's sign-off takes most of
+the rest. A simulated clock of the whole converter cost 1.3 to 1.9 s of one core with eight runs
+sharing the machine (seconds_per_clock of the power and sine runs; 2.3 s for the ss_cold sine
+repeated at reltol=1e-4), against 2.6 to 3.4 s in the CI run of d2581dc. The three sine runs start only once the runs of the locked rows
+have a core (32 minutes in), take 17 to 18 minutes each at tt and ff_hot, and at ss_cold stop on
+a small time step at 192 us with the default tolerance, so that run is repeated at reltol=1e-4
+(35 minutes in all) and ends last. The planted faults then take eight minutes. In those last
+eleven minutes a review of the logic was allowed up to two cores for Icarus and OpenSTA runs.
+
+That is more than the 30 minutes that the specification aims at, and the miss is listed in
+signoff/pending (ci_wall_time) with the attempts so far:
+
+| Run | Wall time | What changed |
+|---|---|---|
+| CI of d2581dc | 3,976 s | transistor benches only, every transient at reltol=1e-4 |
+| CI of e5d5408 | 3,096 s (failed) | converter transients at the default tolerance, with the model's parameter decks, dnl, sndr and the flow added; the builds side by side |
+| CI of d64521b | 4,540 s | the same, with a repeat at reltol=1e-4 and other step limits for a run that stops on a small time step, and the hold deck tracking two clocks |
