@@ -149,3 +149,36 @@ The new edge sequence of sar_bootstrap and the constant-gm bias with its preampl
      - doc/notes/bootstrap-edge-sequence.rst; make crossings
 
 Found sound by the review: every thin-oxide device within 1.37 V and no node below -0.19 V at the crossings at 1.32 V; the switch opening 128 to 269 ps after track falls, at least 104 ps before the C5 bottom plate moves; no floating node in the boost path over a long idle; a single crossing of the opened bias loop at every corner and crossing, with a loop gain of 0.30 to 0.32 and the start-up device off; the same settled current after every supply ramp; the tail's headroom of 0.097 V and a gain of 4.65 at 0.6 V common mode (ss, 1.08 V, 0 C, wcs), and a gain above 3 up to 0.65 V.
+
+Review of the clock-gated logic
+-------------------------------
+
+The clock-gated sar_logic, its flow and its benches were read by one reviewer who had no part in
+them, with the specification, the plan and the first review. The review ran a lockstep bench of
+the gated RTL against the RTL before gating (Icarus, four seeds of 100,000 clocks with inputs
+and resets toggled at random, and Verilator, two seeds), a build of the d_cosim wrapper with one
+input change an evaluation, a zero-delay gate-level run of the routed netlist against the RTL,
+OpenSTA on the routed netlist one corner at a time, and the logic power script on the routed
+netlist. No SDF-annotated gate-level run and no ngspice run was made for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - G1
+     - The routed logic draws 3.16 uW at tt against the 2.0 uW of the plan's power budget, so the converter's total of 7.75 uW keeps 3 % of margin to the specification's 8 uW instead of 27 %. Fourteen free-running flip-flops take about 80 nW each, the twelve clock gates 19 to 42 nW each, and three dummy loads on the free-running clock tree 35 nW.
+     - moderate
+     - None yet. The power row is met, and the datasheet states the margin. Enable-only clocking of queued_test, test and done and a tree without dummy loads are the next cuts.
+     - power row at tt; make logic-power
+   * - G2
+     - No check covers the function of the hardened netlist. The clock-gate cell used in synthesis sits under SYNTHESIS, which no bench compiles: with its enable inverted, make logic-bench still read 0 failures and the flow 16.51 ns of setup slack and no violation, while a gate-level run against the RTL read 7,797 mismatches in 7,996 compares. Without the flow's OPENROAD_CLKGATE define the platform's wrapper becomes a wire and every gated register is clocked each cycle, which the flow did not report either.
+     - moderate
+     - None yet: listed in signoff/pending (gate_level_check). A gate-level lockstep of the routed netlist against the RTL in make flow, or at least a count of the sg13g2_lgcp_1 cells, is the fix.
+     - pending
+
+Found sound by the review: every register of the gated RTL loads exactly when the ungated RTL loaded it (0 mismatches over about 23,000 conversions, 17,800 test frames and 6,500 resets); the gated clocks rise before any nonblocking update in Icarus and before the triggers are evaluated in the vlnggen library; no glitch on track, dp or dn in the routed netlist; setup slack of 16.53 to 16.58 ns and hold slack of 0.15 to 0.42 ns over the slow, typical and fast corners, clock-gate enable hold slack at least 0.178 ns, removal slack at least 0.185 ns, and nothing unconstrained.
