@@ -25,7 +25,9 @@ forces a capacitive node ring from one time point to the next, so the capacitanc
 integrates the current, keeps trapezoidal steps (whose sum is exactly the charge), while the
 charge deck, which reads the current point by point, uses gear integration. The hold deck ran
 the N input from the top of its grid down, and the first parameter file used its values in the
-wrong order.
+wrong order. The comparator threshold deck, cut to 2.5 ns a decision after a check at tt, found
+the latch still undecided at ss_cold, so each decision now runs for 6 ns (4 ns gave the same
+thresholds as 10 ns at ss_cold).
 
 Fix
 ---
