@@ -140,8 +140,8 @@ A tester bisects the input over twelve frames for each of 19 stimuli: the reset 
 capacitor forced), then each of the 18 capacitors alone. The window is 64 LSB wide around the
 nominal threshold, so the resolution is 1/64 LSB. The threshold of the reset state is the
 offset, and the shift of each other stimulus from it is that capacitor's entry of the transfer
-matrix, about 263 LSB for C8 at tt (a P-side capacitor needs a higher input, an N-side one a
-lower input).
+matrix, 264.7 LSB for C8 on either side at tt (a P-side capacitor needs a higher input, an N-side
+one a lower input; matrix bench, extracted array, sign-off run in CI of d64521b).
 
 Performance
 -----------

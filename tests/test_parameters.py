@@ -7,39 +7,36 @@ from sapmon.converter import SWITCHES
 LEAKAGE = 3e-10
 
 
-def test_capacitances_of_known_steps():
-    values = {name: 6.7e-15 * 2 ** int(name[2:]) * (1.01 if name[1] == "p" else 0.99) for name in SWITCHES}
-    time = np.linspace(0, (2 * len(SWITCHES) + 1) * parameters.STEP_HOLD, 200001)
+def stepped_wave(charge_down, charge_up, points):
+    """Capacitance deck record: each bottom plate falls by 1 V over 10 ns and comes back with its
+    top plate held, the source giving charge_down(name) and taking charge_up(name) back."""
+    time = np.linspace(0, (2 * len(SWITCHES) + 1) * parameters.STEP_HOLD, points)
     wave = {"time": time, "i(vforce_p)": np.full(len(time), LEAKAGE), "i(vforce_n)": np.full(len(time), LEAKAGE)}
     times = {}
     for index, name in enumerate(SWITCHES):
         rise = (index * 2 + 1) * parameters.STEP_HOLD
         fall = rise + parameters.STEP_HOLD
         times[name] = (rise, fall, fall + parameters.STEP_HOLD)
-        # the bottom plate falls by 1 V over 10 ns and comes back, the top plate held
-        down = np.clip((time - rise) / 10e-9, 0, 1) - np.clip((time - fall) / 10e-9, 0, 1)
-        wave[f"v(xcore.b{name[1:]})"] = 1.0 - down
-        slope = np.gradient(down, time)
-        # charge on the top plate rises by C x 1 V while the bottom falls; the source current is its negative
-        wave[f"i(vforce_{name[1]})"] = wave[f"i(vforce_{name[1]})"] - values[name] * slope
+        falling = np.clip((time - rise) / 10e-9, 0, 1)
+        rising = np.clip((time - fall) / 10e-9, 0, 1)
+        wave[f"v(xcore.b{name[1:]})"] = 1.0 - falling + rising
+        # the source current is the negative of the charge it puts on the top plate
+        current = charge_down(name) * np.gradient(falling, time) - charge_up(name) * np.gradient(rising, time)
+        wave[f"i(vforce_{name[1]})"] = wave[f"i(vforce_{name[1]})"] - current
+    return wave, times
+
+
+def test_capacitances_of_known_steps():
+    values = {name: 6.7e-15 * 2 ** int(name[2:]) * (1.01 if name[1] == "p" else 0.99) for name in SWITCHES}
+    wave, times = stepped_wave(values.get, values.get, 200001)
     found = parameters.read_capacitances(wave, times)
     for name in SWITCHES:
-        assert found[name] == pytest.approx(values[name], rel=1e-3)
+        assert found[name] == pytest.approx(values[name], rel=1e-3, abs=0)
 
 
 def test_capacitance_steps_that_disagree_fail():
-    time = np.linspace(0, (2 * len(SWITCHES) + 1) * parameters.STEP_HOLD, 20001)
-    wave = {"time": time, "i(vforce_p)": np.zeros(len(time)), "i(vforce_n)": np.zeros(len(time))}
-    times = {}
-    for index, name in enumerate(SWITCHES):
-        rise = (index * 2 + 1) * parameters.STEP_HOLD
-        fall = rise + parameters.STEP_HOLD
-        times[name] = (rise, fall, fall + parameters.STEP_HOLD)
-        down = np.clip((time - rise) / 10e-9, 0, 1) - np.clip((time - fall) / 10e-9, 0, 1)
-        wave[f"v(xcore.b{name[1:]})"] = 1.0 - down
-        # the plate takes charge as the bottom falls but gives none back when it rises
-        falling = np.clip((time - rise) / 10e-9, 0, 1)
-        wave[f"i(vforce_{name[1]})"] = wave[f"i(vforce_{name[1]})"] - 1e-13 * np.gradient(falling, time)
+    # the plate takes charge as the bottom falls but gives none back when it rises
+    wave, times = stepped_wave(lambda name: 1e-13, lambda name: 0.0, 20001)
     with pytest.raises(spice.SimulationError):
         parameters.read_capacitances(wave, times)
 
@@ -93,7 +90,7 @@ def test_charge_tables_keep_the_sign_and_scale():
     grid = parameters.TOP_GRID
     row = np.argmin(abs(grid - 0.5))
     slope = np.gradient(tables["p"][row], grid)
-    assert slope[row] == pytest.approx(2 * (3.6e-12 + 30e-15), rel=0.01)
+    assert slope[row] == pytest.approx(2 * (3.6e-12 + 30e-15), rel=0.01, abs=0)
 
 
 def test_held_voltages_put_the_n_side_in_input_order():
