@@ -30,3 +30,14 @@ directly. The sine deck at ss_cold, with trapezoidal steps, stopped on a time st
 at 636 us of its 656 us. The three decks therefore set gear integration throughout; the same
 sine at ss_cold then ran to the end and read 60.4 dB (signoff sim of the sine bench at ss_cold
 on 2026-12-25, extracted array, 32 minutes).
+
+With the converter transients at the default tolerance (note on the tolerance and time step),
+the same stop came back more often: in the CI run of e5d5408, five matrix transients of the
+second mismatch sample at tt and the sine at ss_cold stopped at a rising clock edge, each with a
+step of 5.2e-20 s, the p7 transient even with gear integration and reltol=1e-4 at the same
+edge (9.375 us). The same p7 deck ran to its end with a step limit of a 23rd of a clock, while
+a minimum breakpoint distance of 1 ps did not help (design runs of 2026-12-25). sapmon.spice
+now repeats such a run with gear integration, reltol=1e-4 and 20/23 of the step limit, and once
+more with 20/17 of it, and keeps each stopped log. All converter benches run through it. In the
+CI run of d64521b, seven matrix transients (five of the second sample, one each at ss_cold and
+ff_hot) and the ss_cold sine (at 192 us) took the first repeat, and none needed the second.
